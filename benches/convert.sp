@@ -1,0 +1,161 @@
+convert: whole macro, eight held DC inputs
+* ==============================================================================
+* convert.sp               whole macro converting eight held inputs
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/xschem/amp.spice
+.include ../build/xschem/capset.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/ladder.spice
+.include ../build/xschem/clockgen.spice
+.include ../build/xschem/bias.spice
+.include ../spice/adc_core.sp
+.include ../spice/sequencer_cosim.sp
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+
+* The default charge tolerance of 10 fC lets the step control pass over a flip
+* of a comparator latch, whose nodes hold a few fC, so a held decision changed
+* in mid-period. At 0.1 fC every latch node stays under the error check.
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+
+.param vdd      = 1.8
+.param period   = 3.33333u
+.param lsb      = {1.6/1024}
+.param release  = 1u
+.param first    = 18.8333u
+.param spacing  = {12*period}
+
+* inputs at the centres of codes 40, 170, 300, 430, 560, 690, 820 and 980
+.param vin0 = {(40  - 511.5)*lsb}
+.param vin1 = {(170 - 511.5)*lsb}
+.param vin2 = {(300 - 511.5)*lsb}
+.param vin3 = {(430 - 511.5)*lsb}
+.param vin4 = {(560 - 511.5)*lsb}
+.param vin5 = {(690 - 511.5)*lsb}
+.param vin6 = {(820 - 511.5)*lsb}
+.param vin7 = {(980 - 511.5)*lsb}
+.param stop = {first + 8*spacing + 3u}
+
+.csparam first   = {first}
+.csparam spacing = {spacing}
+.csparam stop    = {stop}
+.csparam vin0 = {vin0}
+.csparam vin1 = {vin1}
+.csparam vin2 = {vin2}
+.csparam vin3 = {vin3}
+.csparam vin4 = {vin4}
+.csparam vin5 = {vin5}
+.csparam vin6 = {vin6}
+.csparam vin7 = {vin7}
+
+* ------------------------------------------------------------------------------
+* Force
+* ------------------------------------------------------------------------------
+
+vdd   vdd   0 {vdd}
+vrefp refp  0 1.3
+vrefn refn  0 0.5
+vcm   cms   0 0.9
+rrefp refp  vrefp 10
+rrefn refn  vrefn 10
+rcm   cms   vcm   10
+crefp vrefp 0 100p
+crefn vrefn 0 100p
+ccm   vcm   0 100p
+
+* CLK rises at 0.5 us; PD is released while CLK is high
+vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n {period/2-2n} {period})
+rclk  clks clk 100
+vpd   pds  0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
+rpd   pds  pd 1k
+
+* each input is held from 7 us before its conversion starts until the next one
+* differential source, common mode at 0.9 V
+vdiff dif 0 pwl(0 {vin0}
++ {first+1*spacing-7u} {vin0} {first+1*spacing-7u+10n} {vin1}
++ {first+2*spacing-7u} {vin1} {first+2*spacing-7u+10n} {vin2}
++ {first+3*spacing-7u} {vin2} {first+3*spacing-7u+10n} {vin3}
++ {first+4*spacing-7u} {vin3} {first+4*spacing-7u+10n} {vin4}
++ {first+5*spacing-7u} {vin4} {first+5*spacing-7u+10n} {vin5}
++ {first+6*spacing-7u} {vin5} {first+6*spacing-7u+10n} {vin6}
++ {first+7*spacing-7u} {vin6} {first+7*spacing-7u+10n} {vin7})
+einp  inps 0 value={0.9 + v(dif)/2}
+einn  inns 0 value={0.9 - v(dif)/2}
+rinp  inps vinp 1k
+rinn  inns vinn 1k
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+
+xcore vinp vinn vrefp vrefn vcm clk pd
++     sclk dh dl run trka smpa ampa dpa dza dma smpb ampb dpb dzb dmb selx selxb
++     vdd 0 adc_core
+
+xlogic sclk pd dh dl
++      run trka smpa ampa dpa dza dma smpb ampb dpb dzb dmb selx selxb
++      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid rawh rawl rawv vdd 0 sequencer_cosim
+
+* ------------------------------------------------------------------------------
+* Probe
+* ------------------------------------------------------------------------------
+
+.save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) i(vdd)
+.save v(xcore.outp) v(xcore.outn) v(dh) v(dl)
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 100n $&stop
+
+* supply power over the eight conversions
+let supply = -v(vdd)*i(vdd)
+let until = first + 8*spacing
+meas tran supply_avg avg supply from=$&first to=$&until
+let power_uw = supply_avg*1e6
+echo "power_uw = $&power_uw"
+
+* codes, read 1 us after each VALID
+let inputs = vector(8)
+let inputs[0] = vin0
+let inputs[1] = vin1
+let inputs[2] = vin2
+let inputs[3] = vin3
+let inputs[4] = vin4
+let inputs[5] = vin5
+let inputs[6] = vin6
+let inputs[7] = vin7
+let k = 0
+while k < 8
+  let at = first + (k + 1)*spacing + 1e-6
+  let code = 0
+  let weight = 512
+  foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+    meas tran level find v($bit) at=$&at
+    let code = code + weight*(level gt 0.9)
+    let weight = weight/2
+  end
+  echo "code$&k = $&code"
+  let volts = inputs[k]
+  echo "vin$&k = $&volts"
+  let k = k + 1
+end
+.endc
+
+.end

@@ -1,0 +1,166 @@
+wake: first conversion after a PD release against a settled one
+* ==============================================================================
+* wake.sp                  first conversions after release at both CLK phases
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/xschem/amp.spice
+.include ../build/xschem/capset.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/ladder.spice
+.include ../build/xschem/clockgen.spice
+.include ../build/xschem/bias.spice
+.include ../spice/adc_core.sp
+.include ../spice/sequencer_cosim.sp
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+
+* The default charge tolerance of 10 fC lets the step control pass over a flip
+* of a comparator latch, whose nodes hold a few fC, so a held decision changed
+* in mid-period. At 0.1 fC every latch node stays under the error check.
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+
+.param vdd      = 1.8
+.param period   = 3.33333u
+.param lsb      = {1.6/1024}
+.param fall     = {0.5u + period/2}
+.param spacing  = {12*period}
+
+* release A just before a sequencer clock edge, release B just after one
+.param release_a = {fall + period - 20n}
+.param assert    = {release_a + 20u + spacing + 2u}
+.param release_b = {fall + 22*period + 20n}
+
+* first conversion 16.7 to 20 us after release, VALID one conversion later
+.param read_a   = {release_a + 20n + 5*period + spacing + 1u}
+.param read_b   = {release_b - 20n + 6*period + spacing + 1u}
+.param read_ref = {read_b + 2*spacing}
+.param stop     = {read_ref + 0.5u}
+
+* a held input at the centre of code 960, which leaves large residues
+.param vin = {(960 - 511.5)*lsb}
+
+.csparam release_a = {release_a}
+.csparam release_b = {release_b}
+.csparam read_a    = {read_a}
+.csparam read_b    = {read_b}
+.csparam read_ref  = {read_ref}
+.csparam stop      = {stop}
+
+* ------------------------------------------------------------------------------
+* Force
+* ------------------------------------------------------------------------------
+
+vdd   vdd   0 {vdd}
+vrefp refp  0 1.3
+vrefn refn  0 0.5
+vcm   cms   0 0.9
+rrefp refp  vrefp 10
+rrefn refn  vrefn 10
+rcm   cms   vcm   10
+crefp vrefp 0 100p
+crefn vrefn 0 100p
+ccm   vcm   0 100p
+
+vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n {period/2-2n} {period})
+rclk  clks clk 100
+vpd   pds  0 pwl(0 {vdd} {release_a} {vdd} {release_a+2n} 0
++                {assert} 0 {assert+2n} {vdd} {release_b} {vdd} {release_b+2n} 0)
+rpd   pds  pd 1k
+
+vinp  inps 0 {0.9 + vin/2}
+vinn  inns 0 {0.9 - vin/2}
+rinp  inps vinp 1k
+rinn  inns vinn 1k
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+
+xcore vinp vinn vrefp vrefn vcm clk pd
++     sclk dh dl run trka smpa ampa dpa dza dma smpb ampb dpb dzb dmb selx selxb
++     vdd 0 adc_core
+
+xlogic sclk pd dh dl
++      run trka smpa ampa dpa dza dma smpb ampb dpb dzb dmb selx selxb
++      d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid rawh rawl rawv vdd 0 sequencer_cosim
+
+* ------------------------------------------------------------------------------
+* Probe
+* ------------------------------------------------------------------------------
+
+.save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trka)
+.save v(xcore.ibota) v(xcore.outp) v(xcore.outn)
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 100n $&stop
+
+* codes after each release, and a settled one two conversions later
+let times = vector(3)
+let times[0] = read_a
+let times[1] = read_b
+let times[2] = read_ref
+let codes = vector(3)
+let k = 0
+while k < 3
+  let at = times[k]
+  let code = 0
+  let weight = 512
+  foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+    meas tran level find v($bit) at=$&at
+    let code = code + weight*(level gt 0.9)
+    let weight = weight/2
+  end
+  let codes[k] = code
+  let k = k + 1
+end
+let code_a = codes[0]
+let code_b = codes[1]
+let code_ref = codes[2]
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
+echo "code_ref = $&code_ref"
+
+* start of the first conversion after each release
+meas tran track_a when v(trka)=0.9 rise=1 from=$&release_a
+meas tran track_b when v(trka)=0.9 rise=1 from=$&release_b
+let start_a_us = (track_a - release_a)*1e6
+let start_b_us = (track_b - release_b)*1e6
+echo "start_a_us = $&start_a_us"
+echo "start_b_us = $&start_b_us"
+
+* bias line within 1% of its settled level, from each release
+let bias_end = release_a + 16u
+meas tran bias_final find v(xcore.ibota) at=$&bias_end
+let bias_low  = 0.99*bias_final
+meas tran bias_a when v(xcore.ibota)=$&bias_low rise=1 from=$&release_a
+meas tran bias_b when v(xcore.ibota)=$&bias_low rise=1 from=$&release_b
+let bias_a_us = (bias_a - release_a)*1e6
+let bias_b_us = (bias_b - release_b)*1e6
+echo "bias_a_us = $&bias_a_us"
+echo "bias_b_us = $&bias_b_us"
+
+let error_lsb = abs(code_a - code_ref)
+if abs(code_b - code_ref) gt error_lsb
+  let error_lsb = abs(code_b - code_ref)
+end
+echo "error_lsb = $&error_lsb"
+.endc
+
+.end

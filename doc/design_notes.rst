@@ -1,0 +1,109 @@
+.. ============================================================================
+.. design_notes.rst         design failures met, with cause and fix
+.. ============================================================================
+
+=====================
+Cyclic ADC design notes
+=====================
+
+Each note gives a failure that was met while the first cut was built, its
+cause and the fix. The figures come from hand runs at tt unless a corner is
+named.
+
+1 Amplifier
+===========
+
+1.1 Cascode bias collapse
+   A current-starved PMOS replica under the cascode-bias diode pushed MB4
+   into triode, and VBPC fell to 0.07 V. The bottom device now takes its gate
+   from the cascode-bias node with a long channel, so it sits in triode and
+   sets about 0.3 V.
+
+1.2 Model errors on narrow fingers
+   nfet and pfet devices with a total width of 5 to 7 um and fingers under
+   2.5 um stopped ngspice with "Pclm/Vsat is not positive". Fingers are now at
+   least 2.5 um wide.
+
+1.3 Mirror ratio off by 15%
+   A 2:1 mirror came out 2.3:1, because the kit picks its model bin by total
+   width (edges at 3, 5 and 7 um) and length (1, 2 and 4 um), and W = 7 sat on
+   an edge. Mirrors now use L = 2.5 um and W of at least 8 um with equal
+   fingers.
+
+1.4 Wrong sign of the common-mode loop gain
+   A Tian probe at CMC gave a loop gain of -492, because the path from the
+   outputs through Cf to the inputs and the tail's channel-length modulation
+   is a positive common-mode loop of gain near 500. The loop is now broken at
+   the core outputs with in-phase probes, so both common-mode paths lie
+   inside the break.
+
+1.5 No DC operating point for the AC benches
+   The CMFB sense node and the MDAC top plates float at DC. Helpers of 1 TOhm
+   lost to picoampere switch leakage at ff_hot, and the operating point
+   latched with CMS at 0.03 V and the outputs at a rail. The benches now use
+   1 GOhm helpers, arranged as a divider of the capacitor ratio to a source
+   at (VCMI - 0.9 VCM)/0.1.
+
+1.6 Silent measures in ngspice control
+   A vector made after ``op`` is not visible after ``ac``, and an ``if`` on a
+   missing vector evaluates false without a message. The benches read
+   ``op1.*`` explicitly, preset a sentinel before every ``meas`` and print
+   figures only after every check has passed.
+
+1.7 Common-mode dip after release
+   After a PD release at ss_cold the output common mode dips to 0.40 V for
+   about 0.6 us, because CMC starts from its clamp, and then sits 38 mV low
+   because the error amplifier's gate capacitance moves charge onto CMS. The
+   refresh removes two thirds of the error each period, so the first
+   conversion starts with a residual error below 1 mV.
+
+2 Conversion control
+====================
+
+2.1 Vector order of d_cosim
+   The first co-simulation of the sequencer showed every output on the wrong
+   node. d_cosim maps the first node of a vector onto the most significant
+   bit of the packed port. The wrapper lists every vector most significant
+   bit first.
+
+2.2 Digital and analog nodes of one name
+   The power-down supply current read 8 mA. SPICE names ignore case, so the
+   bridge's digital node ``pd`` and the analog port ``PD`` were one node, and
+   the bridge drove the PD pin. Every digital node now carries the prefix
+   ``dig_``.
+
+2.3 Measures evaluated twice
+   A ``.meas`` with ``param=`` that used the node name ``vdd`` passed once and
+   failed when ngspice evaluated it again after the control section. The
+   benches compute every figure in the control section.
+
+2.4 Comparator decisions flipped in mid-period
+   The first whole conversion at tt gave codes up to 88 LSB off, and four
+   mismatch samples up to 172 LSB. Each comparator latch had decided
+   correctly and then, tens of nanoseconds later with its inputs unchanged,
+   changed state within one time step, always while a slow RC edge of the
+   phase generator crossed its inverter. The latch nodes hold a few fC, and
+   ngspice's default charge tolerance of 10 fC let the truncation-error check
+   pass over the jump. On one flip, a stricter relative tolerance (1e-4), a
+   0.5 ns step limit, gmin of 1e-10 and a charge tolerance of 0.1 fC each
+   removed it, and device bypass off did not. Over a whole conversion, Gear
+   integration and a 1 TOhm shunt on every node still left flips, and a charge
+   tolerance of 1 fC or 3 fC left one each, while 0.1 fC left none. The
+   whole-circuit decks now set chgtol=1e-16, which doubles their run time. A
+   gated latch input and a shorter strobe were tried first on the theory of a
+   precharge glitch, did not help, and were taken out again.
+
+3 Verification
+==============
+
+3.1 Compensation fault passes the differential loop
+   With both compensation capacitors at a fifth of their area, the
+   differential loop keeps 80 degrees at tt, because its non-dominant poles
+   lie far above the new unity-gain frequency. The common-mode loop drops to
+   34 degrees, so the planted fault is aimed at the row stability_cm.
+
+3.2 Environment restored in the measurement tests
+   The tests of the settling post script restored the environment with
+   ``array set env``, which had cut the link to the real environment, so
+   later runs kept the first SIGNOFF_DIR. Only the two variables are now
+   saved and restored.

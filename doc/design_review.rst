@@ -1,0 +1,168 @@
+.. ============================================================================
+.. design_review.rst        review findings of the plan and their runs
+.. ============================================================================
+
+=============================
+Cyclic ADC design review
+=============================
+
+1 Plan review
+=============
+
+The plan was reviewed before any circuit was drawn by reviewers who were
+given only the requirements and the plan. They worked concrete cases through
+it at the worst corner and reported only faults that they could show. The
+plan was then fixed as the table below states, and no limit was changed.
+
+The findings, their severity, the fix and the run that covers each are given
+in the following table. A run that has not been made yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 31
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and its result now
+   * - 1
+     - The switched-capacitor CMFB is a passive divider and both amplifier
+       stages invert, so an output common-mode error grows to a rail.
+     - high
+     - An error amplifier between the sense node and the split folding
+       sinks supplies the missing inversion.
+     - Bench loop prints ``cm_negative`` and ``cm_pm_deg``. At tt the loop
+       is negative (``cm_negative = 1``) with 71.4 degrees
+       (``signoff sim signoff/cyclic_adc.toml loop --corner tt``, schematic).
+   * - 2
+     - A plain pfet_01v8 input pair at ss_cold and 1.62 V needs 1.17 V of
+       gate drive, which puts its source above the supply.
+     - high
+     - The input pair is pfet_01v8_lvt, leaving about 0.4 V for the tail.
+     - Bench gain prints the drain-source margin over saturation of every
+       stacked device. At ss_cold with the input common mode at 0.45 V and
+       0.55 V every margin is positive, the smallest 128 mV (M7, M8).
+   * - 3
+     - Transmission gates of plain devices reach 139 kOhm near 0.9 V at
+       ss_cold, so sampling and reset stall.
+     - high
+     - Every switch passing 0.5 to 1.3 V is an lvt transmission gate, and
+       the switches at VCMI are plain NMOS.
+     - Run switch (on-resistance over 0.4 to 1.4 V at ss_cold), see
+       section 3.
+   * - 4
+     - With the input common mode 0.1 V from the taps, the gm ratio of the
+       two StrongARM pairs moves the threshold out of the redundancy range.
+     - high
+     - Input common mode is specified as VCM +/- 50 mV, and the comparator
+       pairs are nfet_01v8_lvt with at least 0.25 V of overdrive at ss_cold.
+     - Run comparator (both thresholds at 0.85 V and 0.95 V common mode at
+       ss_cold), see section 3.
+   * - 5
+     - Power-down at ff_hot: a leakage budget from 100 C Liberty and too
+       few cells.
+     - medium
+     - Budget at 125 C from the kit's SPICE models; clock gated in
+       power-down; a header for drivers if the margin falls under 1 uA.
+     - Bench pd on the whole macro. The logic is still simulated in
+       d_cosim, so its leakage is not in the figure yet (listed as pending).
+   * - 6
+     - A wake count of 6 periods starts the first conversion 23 to 27 us
+       after release.
+     - medium
+     - Count 4 periods after the two-flop synchroniser, so the first
+       conversion starts 16.7 to 20 us after release.
+     - Bench wake releases PD at both extreme clock phases and prints the
+       start delay of each.
+   * - 7
+     - A 340 us convert run ends before the eighth VALID.
+     - medium
+     - The run lasts 8 conversions after an 18.8 us wake-up, 342 us.
+     - Bench convert prints eight codes.
+   * - 8
+     - Settling at ss_cold with a 2.6 MHz gain-bandwidth floor takes up to
+       1.27 us.
+     - medium
+     - GBW of at least 3.5 MHz at ss_cold and 70 degrees designed at tt.
+     - Bench settle at every corner; at ss_cold 0.40 us (schematic).
+   * - 9
+     - About 22 whole-conversion runs of up to 5 minutes exceed the CI time
+       on 2 cores.
+     - medium
+     - One ss_cold convert run at most 4 minutes, timed and recorded.
+     - Recorded CPU times in section 3.
+
+2 Second review
+===============
+
+A second reading of the plan found three cases. Each is given with its
+outcome in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 31 31
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covering run and its result now
+   * - 1
+     - Powering up with PD low leaves the sequencer registers in any state
+       and the CMFB capacitors uncharged, so the first VALID codes are wrong.
+     - PD must be held high while VDD ramps (pin table), and PD resets every
+       sequencer register asynchronously.
+     - Logic reset test in Icarus (not built yet, listed as pending). A
+       macro supply ramp is not simulated yet.
+   * - 2
+     - The wake bench compared the first conversion with the second, which
+       may itself be unsettled, and held the input at zero, where every
+       residue is small.
+     - The reference is the third conversion after the second release, and
+       the input sits at the centre of code 960 (0.70 V differential).
+     - Bench wake.
+   * - 3
+     - Ten decisions resolve only 11 bits, and the raw decisions never leave
+       the macro, so later digital calibration cannot reach 12 bits.
+     - The MDAC amplifies in P11 as well, and an eleventh decision is taken
+       at its end. The sequencer brings out each raw decision with a strobe.
+       DOUT stays at 10 bits.
+     - Bench convert (codes from eleven decisions).
+
+3 Runs
+======
+
+Runs that the review asked for and that no bench of the sign-off holds are
+listed in the following table with the command that made each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Run
+     - Command
+     - Result
+   * - Common-mode loop sign and margin at tt (finding 1)
+     - ``signoff sim signoff/cyclic_adc.toml loop --corner tt``
+     - ``cm_negative = 1``, ``cm_pm_deg = 71.4``, CM loop gain 100.8 dB at DC
+   * - Drain-source margin over saturation at ss_cold (finding 2)
+     - ``signoff sim signoff/cyclic_adc.toml gain --corner ss_cold --at vicm=0.45``
+       and ``--at vicm=0.55``
+     - smallest 128 mV (M7, M8) at both; tail Mt 338 mV and 239 mV
+   * - Transmission-gate on-resistance over 0.4 to 1.4 V at ss_cold (finding 3)
+     - ``signoff sim signoff/cyclic_adc.toml switch --corner ss_cold``
+     - capacitor-set gate (n 4/0.15, p 8/0.35) at most 3.3 kOhm; comparator
+       multiplexer gate (1/0.15, 1/0.35) at most 27.3 kOhm, which loads only
+       the comparator input
+   * - Comparator thresholds at VCM +/- 50 mV at ss_cold (finding 4)
+     - ``signoff sim signoff/cyclic_adc.toml comparator --corner ss_cold``
+     - high +217.9 mV and +187.0 mV, low -217.9 mV and -187.0 mV at 0.85 V
+       and 0.95 V common mode; 5.0 ns decision at 1 mV
+   * - Power-down current at ff_hot (finding 5)
+     - ``signoff sim signoff/cyclic_adc.toml pd --corner ff_hot``
+     - 0.094 uA for the analog blocks, the phase generator and the kit
+       buffers of the sequencer outputs; the sequencer itself runs in
+       d_cosim, so its leakage is not included
+   * - CPU time of one convert run at tt and ss_cold (findings 7 and 9)
+     - ``signoff run signoff/cyclic_adc.toml``, times from the run logs
+     - see section 4

@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# setup.sh                  installs the tools the project uses
+# ==============================================================================
+
+set -euo pipefail
+
+# Debian packages for the tools that a stock machine may lack. ngspice,
+# xschem, Icarus Verilog and signoff come with the machine image in
+# /usr/local; Debian's packages stand in for the first three where absent.
+packages=()
+need() {
+    local tool=$1 package=$2
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        packages+=("$package")
+    fi
+}
+need tclsh    tcl
+need make     make
+need python3  python3
+need iverilog iverilog
+need ngspice  ngspice
+need xschem   xschem
+need rsync    rsync
+
+if ! echo 'package require math::fourier' | tclsh >/dev/null 2>&1; then
+    packages+=(tcllib)
+fi
+
+if ((${#packages[@]})); then
+    echo "setup: installing ${packages[*]}"
+    export DEBIAN_FRONTEND=noninteractive
+    apt-get update -qq
+    apt-get install -y -qq --no-install-recommends "${packages[@]}"
+fi
+
+# signoff is the workplace's own sign-off tool and has no package
+if ! command -v signoff >/dev/null 2>&1; then
+    echo "setup: the signoff command is missing, and nothing here can install it" >&2
+    exit 1
+fi
+if [[ -z "${PDK_ROOT:-}" || ! -d "$PDK_ROOT/sky130A" ]]; then
+    echo "setup: PDK_ROOT does not hold sky130A" >&2
+    exit 1
+fi
+
+# xschem keeps its state in HOME, which CI leaves empty
+mkdir -p "${HOME:-/tmp}/.xschem"
+echo "setup: tools present"

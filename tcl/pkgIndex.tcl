@@ -1,0 +1,9 @@
+# ==============================================================================
+# pkgIndex.tcl              index of the adcmeas package
+# ==============================================================================
+
+package ifneeded adcmeas 1.0 [list apply {{dir} {
+    foreach file {rawfile settling endfit} {
+        source -encoding utf-8 [file join $dir $file.tcl]
+    }
+}} $dir]
