@@ -93,7 +93,7 @@ Rdx   tp   vx   {rhelp}
 
 * differential loop: amplifier as a cell, both outputs broken by Tian probes
 * driven in antiphase
-xdut inp inn outp_a outn_a vcmi vcm phr phrb pha phab pd pdb ibota vdd vss amp
+xdut inp inn outp_a outn_a vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
 Vtp    outp  outp_a  dc 0 ac 0
 Vtn    outn  outn_a  dc 0 ac 0 180
 Itp    0     outp    dc 0 ac 0

@@ -37,25 +37,24 @@ wake: first conversion after a PD release against a settled one
 .param fall     = {0.5u + period/2}
 .param spacing  = {12*period}
 
-* release A just before a sequencer clock edge, release B just after one
-.param release_a = {fall + period - 20n}
+* Release A comes 100 ns before a CLK fall, so the edge that follows it
+* clocks the synchroniser; release B comes 20 ns after a CLK fall, so the
+* synchroniser waits a whole period. A release within the first delay stage
+* of a fall is left out, because whether that runt edge counts depends on
+* the corner.
+.param release_a = {fall + period - 100n}
 .param assert    = {release_a + 20u + spacing + 2u}
 .param release_b = {fall + 22*period + 20n}
 
-* first conversion 16.7 to 20 us after release, VALID one conversion later
-.param read_a   = {release_a + 20n + 5*period + spacing + 1u}
-.param read_b   = {release_b - 20n + 6*period + spacing + 1u}
-.param read_ref = {read_b + 2*spacing}
-.param stop     = {read_ref + 0.5u}
+* first conversion 16.7 to 20 us after release, its VALID one conversion
+* later; the settled reference is the third conversion after release B
+.param stop     = {release_b + 20u + 3*spacing + 2u}
 
 * a held input at the centre of code 960, which leaves large residues
 .param vin = {(960 - 511.5)*lsb}
 
 .csparam release_a = {release_a}
 .csparam release_b = {release_b}
-.csparam read_a    = {read_a}
-.csparam read_b    = {read_b}
-.csparam read_ref  = {read_ref}
 .csparam stop      = {stop}
 
 * ------------------------------------------------------------------------------
@@ -100,7 +99,7 @@ xlogic sclk pd dh dl
 * Probe
 * ------------------------------------------------------------------------------
 
-.save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trka)
+.save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trka) v(valid)
 .save v(xcore.ibota) v(xcore.outp) v(xcore.outn)
 
 * ------------------------------------------------------------------------------
@@ -111,11 +110,15 @@ xlogic sclk pd dh dl
 set num_threads=1
 tran 100n $&stop
 
-* codes after each release, and a settled one two conversions later
+* codes 1 us after the first VALID from each release, and after the third
+* from release B; a missing VALID fails the measure and the run
+meas tran valid_a when v(valid)=0.9 rise=1 from=$&release_a
+meas tran valid_b when v(valid)=0.9 rise=1 from=$&release_b
+meas tran valid_ref when v(valid)=0.9 rise=3 from=$&release_b
 let times = vector(3)
-let times[0] = read_a
-let times[1] = read_b
-let times[2] = read_ref
+let times[0] = valid_a + 1u
+let times[1] = valid_b + 1u
+let times[2] = valid_ref + 1u
 let codes = vector(3)
 let k = 0
 while k < 3

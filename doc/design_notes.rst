@@ -50,12 +50,16 @@ named.
    ``op1.*`` explicitly, preset a sentinel before every ``meas`` and print
    figures only after every check has passed.
 
-1.7 Common-mode dip after release
+1.7 Common-mode error after release
    After a PD release at ss_cold the output common mode dips to 0.40 V for
    about 0.6 us, because CMC starts from its clamp, and then sits 38 mV low
-   because the error amplifier's gate capacitance moves charge onto CMS. The
-   refresh removes two thirds of the error each period, so the first
-   conversion starts with a residual error below 1 mV.
+   because the error amplifier's gate capacitance moves charge onto CMS.
+   With a 65 fF sense and a 33 fF refresh capacitor each refresh keeps 0.66
+   of the error. The CMFB first took the amplifier's RUN-gated phases, so it
+   did not refresh during the wake count, and the error reached into the
+   first conversion. It now has a phase pair of its own that runs every
+   period, which gives about seven refreshes before the first amplify
+   phase.
 
 2 Conversion control
 ====================

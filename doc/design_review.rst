@@ -129,7 +129,58 @@ outcome in the following table.
        DOUT stays at 10 bits.
      - Bench convert (codes from eleven decisions).
 
-3 Runs
+3 Review of the changes
+=======================
+
+The first cut departs from the plan in five ways: eleven decisions with
+amplification in P11, raw decision outputs, role levels and DAC levels
+registered by the sequencer on a delayed sequencer clock (SCLK), switch
+drivers inside each capacitor set, and a wake bench with a settled
+reference. These changes were reviewed by reading only, by a reviewer who
+had no part in them. The schedule, the digit arithmetic at -0.8 V, 0 V and
++0.8 V, the order of edges at 0.7 and 1.4 times the typical delays, the
+races between SCLK and the phases, and PD asserted in mid-conversion were
+worked through and held. The findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and its result now
+   * - 1
+     - The CMFB took its phases from the amplifier's PHR and PHA, and PHA was
+       gated by RUN, so the common-mode loop did not refresh for about seven
+       periods after a PD release. With a 38 mV common-mode error after
+       release at ss_cold and 0.66 of the error kept by each refresh, the
+       error lasts into the first conversion.
+     - medium
+     - The CMFB takes its own phase pair (PCR and PHA), which RUN never
+       gates, so it refreshes every period through the wake count.
+     - Bench wake at ss_cold, see section 4.
+   * - 2
+     - For a held input the raw decisions of the first stages repeat on every
+       conversion, so RAWH and RAWL alone give a background calibration
+       nothing from which to estimate the stage gain.
+     - medium
+     - A known perturbation must enter the residue, for example a dither
+       capacitor switched between the references from a pseudo-random bit,
+       which is brought out beside RAWH and RAWL.
+     - None yet; listed as pending with the calibration work.
+   * - 3
+     - A release 20 ns before a CLK fall may or may not clock the
+       synchroniser, depending on the corner, and the wake bench read its
+       codes at computed times, so a missed edge read a cleared DOUT.
+     - low
+     - The releases are 100 ns before and 20 ns after a CLK fall, and every
+       code is read 1 us after a measured VALID edge. The latest start, for a
+       release inside the first delay stage, is 20.03 us after release.
+     - Bench wake at every corner.
+
+4 Runs
 ======
 
 Runs that the review asked for and that no bench of the sign-off holds are
@@ -165,4 +216,4 @@ listed in the following table with the command that made each.
        d_cosim, so its leakage is not included
    * - CPU time of one convert run at tt and ss_cold (findings 7 and 9)
      - ``signoff run signoff/cyclic_adc.toml``, times from the run logs
-     - see section 4
+     - see below

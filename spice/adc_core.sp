@@ -9,12 +9,12 @@
 + SCLK DH DL RUN TRKA SMPA AMPA DPA DZA DMA SMPB AMPB DPB DZB DMB SELX SELXB
 + VDD VSS
 
-xclock CLK PD RUN SCLK PA PAE PR STRB PHR PHRB PHA PHAB PDO PDB VDD VSS clockgen
+xclock CLK PD RUN SCLK PA PAE PR STRB PHR PHRB PHA PHAB PCR PCRB PDO PDB VDD VSS clockgen
 xbias  PDO PDB IBOTA VDD VSS bias
 
 xmdac  VINP VINN OUTP OUTN VREFP VREFN VCM
 +      TRKA SMPA AMPA DPA DZA DMA SMPB AMPB DPB DZB DMB
-+      PA PAE PR PHR PHRB PHA PHAB PDO PDB IBOTA VDD VSS mdac
++      PA PAE PR PHR PHRB PHA PHAB PCR PCRB PDO PDB IBOTA VDD VSS mdac
 
 xsub   OUTP OUTN VINP VINN VREFP VREFN SELX SELXB STRB DH DL PDO PDB VDD VSS subadc
 

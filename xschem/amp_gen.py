@@ -171,13 +171,14 @@ def amp():
     s = Sch('amp.sch   MDAC amplifier with its common-mode feedback')
     for kind, net in [('ipin', 'INP'), ('ipin', 'INN'), ('opin', 'OUTP'), ('opin', 'OUTN'),
                       ('ipin', 'VCMI'), ('ipin', 'VCM'), ('ipin', 'PHR'), ('ipin', 'PHRB'),
-                      ('ipin', 'PHA'), ('ipin', 'PHAB'), ('ipin', 'PD'), ('ipin', 'PDB'),
+                      ('ipin', 'PHA'), ('ipin', 'PHAB'), ('ipin', 'PCR'), ('ipin', 'PCRB'),
+                      ('ipin', 'PD'), ('ipin', 'PDB'),
                       ('iopin', 'IBOTA'), ('iopin', 'VDD'), ('iopin', 'VSS')]:
         s.port(kind, net)
-    s.group('amplifier core and common-mode feedback, CMS named here for the testbenches')
+    s.group('amplifier core and common-mode feedback, CMS named here for the testbenches; the CMFB refreshes in PCR and PHA every period, also while PHR holds the core in reset')
     s.block('ota', 'xota', ['INP', 'INN', 'OUTP', 'OUTN', 'O1P', 'O1N', 'XP', 'XN', 'CMC', 'VCMI',
                             'PHR', 'PHRB', 'PD', 'PDB', 'IBOTA', 'VBP', 'VDD', 'VSS'])
-    s.block('cmfb', 'xcmfb', ['OUTP', 'OUTN', 'CMS', 'CMC', 'VCM', 'VCMI', 'PHR', 'PHRB', 'PHA',
+    s.block('cmfb', 'xcmfb', ['OUTP', 'OUTN', 'CMS', 'CMC', 'VCM', 'VCMI', 'PCR', 'PCRB', 'PHA',
                               'PHAB', 'PD', 'PDB', 'VBP', 'VDD', 'VSS'])
     s.write(os.path.join(OUT, 'amp.sch'))
 

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {clockgen.sch   non-overlapping phases, strobe and sequencer clock} 0 -160 0 0 0.5 0.5 {}
+T {==========================================================
+clockgen.sch   non-overlapping phases, strobe and sequencer clock
+==========================================================} 0 -260 0 0 0.4 0.4 {}
 T {CLK is gated by PD so the delay line draws nothing in power-down} 0 -110 0 0 0.3 0.3 {}
 T {RC taps: D1 about 10 ns, D2 about 40 ns, D3 about 60 ns after CLKG} 0 -80 0 0 0.3 0.3 {}
 T {PA and PAE rise 40 ns after CLK falls; PAE falls at once on CLK rise, STRB 10 ns later, PA at 40 ns, PR at 60 ns} 0 -50 0 0 0.3 0.3 {}
@@ -21,6 +23,8 @@ C {opin.sym} 0 360 0 0 {name=p9 lab=PHR}
 C {opin.sym} 0 400 0 0 {name=p10 lab=PHRB}
 C {opin.sym} 0 440 0 0 {name=p11 lab=PHA}
 C {opin.sym} 0 480 0 0 {name=p12 lab=PHAB}
+C {opin.sym} 0 500 0 0 {name=p17 lab=PCR}
+C {opin.sym} 0 510 0 0 {name=p18 lab=PCRB}
 C {opin.sym} 0 520 0 0 {name=p13 lab=PDO}
 C {opin.sym} 0 560 0 0 {name=p14 lab=PDB}
 C {iopin.sym} 0 600 0 0 {name=p15 lab=VDD}
@@ -122,6 +126,13 @@ C {sky130_stdcells/buf_2.sym} 1400 1200 0 0 {name=x21 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 1360 1200 0 0 {name=l62 lab=D1B}
 C {lab_pin.sym} 1440 1200 0 0 {name=l63 lab=SCLK}
 T {amplifier phases: held in reset while RUN is low} 160 1300 0 0 0.3 0.3 {}
+T {The CMFB phases PHA and PCR are never gated by RUN, so the common-mode loop refreshes every period, also through the wake count} 160 1700 0 0 0.3 0.3 {}
+C {sky130_stdcells/buf_2.sym} 200 1800 0 0 {name=x30 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 160 1800 0 0 {name=l98 lab=PRI}
+C {lab_pin.sym} 240 1800 0 0 {name=l99 lab=PCR}
+C {sky130_stdcells/inv_2.sym} 500 1800 0 0 {name=x31 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 460 1800 0 0 {name=l100 lab=PRI}
+C {lab_pin.sym} 540 1800 0 0 {name=l101 lab=PCRB}
 C {sky130_stdcells/inv_1.sym} 200 1400 0 0 {name=x22 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 1400 0 0 {name=l64 lab=PRI}
 C {lab_pin.sym} 240 1400 0 0 {name=l65 lab=PRIB}
@@ -135,10 +146,9 @@ C {lab_pin.sym} 840 1400 0 0 {name=l70 lab=PHR}
 C {sky130_stdcells/inv_2.sym} 1100 1400 0 0 {name=x25 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1060 1400 0 0 {name=l71 lab=PHRI}
 C {lab_pin.sym} 1140 1400 0 0 {name=l72 lab=PHRB}
-C {sky130_stdcells/nand2_1.sym} 200 1600 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 140 1580 0 0 {name=l73 lab=PAI}
-C {lab_pin.sym} 140 1620 0 0 {name=l74 lab=RUN}
-C {lab_pin.sym} 260 1600 0 0 {name=l75 lab=PHAI}
+C {sky130_stdcells/inv_1.sym} 200 1600 0 0 {name=x26 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 160 1600 0 0 {name=l73 lab=PAI}
+C {lab_pin.sym} 240 1600 0 0 {name=l75 lab=PHAI}
 C {sky130_stdcells/inv_2.sym} 500 1600 0 0 {name=x27 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 460 1600 0 0 {name=l76 lab=PHAI}
 C {lab_pin.sym} 540 1600 0 0 {name=l77 lab=PHA}
