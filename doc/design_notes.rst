@@ -2,9 +2,9 @@
 .. design_notes.rst         design failures met, with cause and fix
 .. ============================================================================
 
-=====================
+=======================
 Cyclic ADC design notes
-=====================
+=======================
 
 Each note gives a failure that was met while the first cut was built, its
 cause and the fix. The figures come from hand runs at tt unless a corner is

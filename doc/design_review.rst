@@ -50,36 +50,41 @@ in the following table. A run that has not been made yet says so.
      - Every switch passing 0.5 to 1.3 V is an lvt transmission gate, and
        the switches at VCMI are plain NMOS.
      - Run switch (on-resistance over 0.4 to 1.4 V at ss_cold), see
-       section 3.
+       section 4.
    * - 4
      - With the input common mode 0.1 V from the taps, the gm ratio of the
        two StrongARM pairs moves the threshold out of the redundancy range.
      - high
      - Input common mode is specified as VCM +/- 50 mV, and the comparator
-       pairs are nfet_01v8_lvt with at least 0.25 V of overdrive at ss_cold.
+       pairs are nfet_01v8_lvt. With their source degeneration the pairs run
+       below the planned 0.25 V of overdrive at ss_cold, so the thresholds
+       themselves are checked instead.
      - Run comparator (both thresholds at 0.85 V and 0.95 V common mode at
-       ss_cold), see section 3.
+       ss_cold), see section 4.
    * - 5
      - Power-down at ff_hot: a leakage budget from 100 C Liberty and too
        few cells.
      - medium
-     - Budget at 125 C from the kit's SPICE models; clock gated in
-       power-down; a header for drivers if the margin falls under 1 uA.
-     - Bench pd on the whole macro. The logic is still simulated in
-       d_cosim, so its leakage is not in the figure yet (listed as pending).
+     - Budget at 125 C from the kit's SPICE models; the clock is gated by PD
+       at the input of the phase generator, which also stops SCLK; a header
+       for drivers if the margin falls under 1 uA.
+     - Bench pd on the whole macro: 0.096 uA at ff_hot, so no header is
+       needed. The logic is still simulated in d_cosim, so its leakage is
+       not in the figure yet (listed as pending).
    * - 6
      - A wake count of 6 periods starts the first conversion 23 to 27 us
        after release.
      - medium
      - Count 4 periods after the two-flop synchroniser, so the first
        conversion starts 16.7 to 20 us after release.
-     - Bench wake releases PD at both extreme clock phases and prints the
-       start delay of each.
+     - Bench wake releases PD at both extreme clock phases. The first
+       conversion starts 16.78 and 19.99 us after release at tt.
    * - 7
      - A 340 us convert run ends before the eighth VALID.
      - medium
      - The run lasts 8 conversions after an 18.8 us wake-up, 342 us.
-     - Bench convert prints eight codes.
+     - Bench convert prints eight codes; at tt they are exactly the codes at
+       whose centres the inputs sit.
    * - 8
      - Settling at ss_cold with a 2.6 MHz gain-bandwidth floor takes up to
        1.27 us.
@@ -91,7 +96,8 @@ in the following table. A run that has not been made yet says so.
        on 2 cores.
      - medium
      - One ss_cold convert run at most 4 minutes, timed and recorded.
-     - Recorded CPU times in section 3.
+     - Not met: one ss_cold convert run takes 19 to 20 minutes of CPU
+       (section 4), and it is listed as pending.
 
 2 Second review
 ===============
@@ -160,7 +166,8 @@ worked through and held. The findings are given in the following table.
      - medium
      - The CMFB takes its own phase pair (PCR and PHA), which RUN never
        gates, so it refreshes every period through the wake count.
-     - Bench wake at ss_cold, see section 4.
+     - Bench wake: the first conversion after either release equals the
+       settled one (0 LSB) at tt, ss_cold and ff_hot.
    * - 2
      - For a held input the raw decisions of the first stages repeat on every
        conversion, so RAWH and RAWL alone give a background calibration
@@ -215,5 +222,8 @@ listed in the following table with the command that made each.
        buffers of the sequencer outputs; the sequencer itself runs in
        d_cosim, so its leakage is not included
    * - CPU time of one convert run at tt and ss_cold (findings 7 and 9)
-     - ``signoff run signoff/cyclic_adc.toml``, times from the run logs
-     - see below
+     - ``signoff run signoff/cyclic_adc.toml`` on 8 cores, times of the run
+       folders
+     - 19 to 20 minutes at tt and at ss_cold, 14 to 16 at ff_hot, against
+       the plan's 4 minutes at ss_cold; the whole sign-off run took 37
+       minutes and 264 CPU-minutes

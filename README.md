@@ -26,16 +26,35 @@ SystemVerilog.
 ## 1 Results
 
 The results are given in the following table. Every figure comes from
-transistor-level runs of the schematic netlists (no layout has been drawn
-yet). The run that made each is named in the last column.
+transistor-level runs of the schematic netlists, because no layout has been
+drawn yet, with the sequencer RTL in d_cosim where the whole macro runs.
+Rows on the amplifier alone come from `signoff sim signoff/cyclic_adc.toml
+BENCH --corner C`; rows on the whole macro come from `signoff run
+signoff/cyclic_adc.toml`, whose mismatch rows draw four fixed-seed samples at
+each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Settling to 0.8 mV after a 0.8 V step | at most 1.2 us | 0.30 us | 0.40 us | 0.22 us | `signoff sim signoff/cyclic_adc.toml settle --corner C`, schematic |
-| Open-loop DC gain | at least 70 dB | 108.9 dB | 111.3 dB | 98.7 dB | `... gain --corner C`, schematic |
-| Phase margin, differential loop | at least 60 deg | 88.9 deg | 88.5 deg | 88.3 deg | `... loop --corner C`, schematic |
-| Phase margin, common-mode loop | at least 60 deg | 71.4 deg | 71.7 deg | 70.8 deg | `... loop --corner C`, schematic |
-| Bias start-up | at most 20 us | 0.40 us | 0.69 us | 0.27 us | `... startup --corner C`, schematic |
+| Settling to 0.8 mV after a 0.8 V step | at most 1.2 us | 0.30 us | 0.40 us | 0.22 us | settle |
+| Open-loop DC gain | at least 70 dB | 108.9 dB | 111.3 dB | 98.7 dB | gain |
+| Phase margin, differential loop | at least 60 deg | 88.9 deg | 88.5 deg | 88.3 deg | loop |
+| Phase margin, common-mode loop | at least 60 deg | 71.4 deg | 71.7 deg | 70.8 deg | loop |
+| Bias start-up | at most 20 us | 0.40 us | 0.69 us | 0.27 us | startup |
+| Linearity, worst of 4 mismatch samples after an endpoint fit | at most 3 LSB | 1.0 LSB | 0.55 LSB | 1.0 LSB | convert |
+| Conversion, nominal devices | at most 3 LSB | 0.0 LSB | | | convert |
+| Supply power while converting | at most 200 uW | 133.5 uW | | | convert |
+| Power-down current | at most 5 uA | 0.0026 uA | 0.0015 uA | 0.096 uA | pd |
+| Wake-up error of the first conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | wake |
+
+With nominal devices at tt the eight held inputs convert exactly to the codes
+at whose centres they sit (40, 170, 300, 430, 560, 690, 820 and 980). The
+untrimmed offset of the mismatch samples lies between -3.5 and -2.5 LSB and
+the gain error between 0 and 0.11%, where an ideal converter reads -0.5 LSB
+of offset because the fit compares code centres with the line through code
+edges. The power-down figure holds the
+analog blocks, the phase generator and the kit buffers of the sequencer
+outputs; the sequencer itself runs in d_cosim, so its leakage is not
+included yet. The first conversion starts 16.78 to 19.99 us after PD falls.
 
 ## 2 Pins
 
