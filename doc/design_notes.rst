@@ -61,27 +61,71 @@ named.
    period, which gives about seven refreshes before the first amplify
    phase.
 
-2 Conversion control
+2 Bias, ladder and comparator
+=============================
+
+2.1 Start-up too slow at ss_cold
+   The start-up first took 3.2 us at ss_cold, because the small kick device
+   fed NBIAS and could barely discharge PBIAS. Its source now goes to VSS,
+   which gives 0.69 us.
+
+2.2 Model errors on long narrow PMOS
+   pfet_01v8 and pfet_01v8_hvt at W = 0.42 um with L = 20 um (and the hvt at
+   L = 10 um) stop at ss with "Pclm is not positive". The start-up pull-up
+   uses pfet_01v8 at W = 0.5 um, L = 20 um.
+
+2.3 Comparator thresholds far from Vref/4
+   The thresholds first came out at 348 mV and 186 mV at tt for a common
+   mode of 0.85 V and 0.95 V. The decision ended within the strobe edge,
+   while the tail node was still high and the overdrive low. A tail of
+   W = 16 um, 50 fF of integration capacitance on XL and XR and 10 kOhm of
+   source degeneration bring them within 20 mV of 200 mV.
+
+2.4 Hysteresis from the latch load
+   A NAND latch on OUTL and OUTR loaded them differently depending on the
+   held decision, which gave more than 1 mV of hysteresis. Each output now
+   drives one inverter, and a NOR latch follows.
+
+2.5 Thresholds moved by the other comparator
+   Both comparators kick the shared ladder taps, so each threshold depends on
+   the other's decision. The comparator bench feeds both comparators of a
+   pair one signal, as the sub-ADC does.
+
+2.6 Leakage of the latch and clamps at ff_hot
+   Plain pfet_01v8 at L = 0.15 um leaks about 150 nA at ff_hot. The latch
+   PMOS are hvt, and the clamp MC1 is W = 0.42 um, L = 0.5 um (at L = 0.15 um
+   it leaked 44 nA into PBIAS).
+
+2.7 Latch balanced at the operating point
+   The DC operating point left the NOR latch balanced, drawing about 55 uA
+   at ff_hot until the first strobe. The comparator schematic carries a
+   nodeset of its latch nodes.
+
+2.8 Parameter named after a function
+   A ``.param ln`` broke the model expressions, because ``ln`` is ngspice's
+   logarithm. The parameter was renamed.
+
+3 Conversion control
 ====================
 
-2.1 Vector order of d_cosim
+3.1 Vector order of d_cosim
    The first co-simulation of the sequencer showed every output on the wrong
    node. d_cosim maps the first node of a vector onto the most significant
    bit of the packed port. The wrapper lists every vector most significant
    bit first.
 
-2.2 Digital and analog nodes of one name
+3.2 Digital and analog nodes of one name
    The power-down supply current read 8 mA. SPICE names ignore case, so the
    bridge's digital node ``pd`` and the analog port ``PD`` were one node, and
    the bridge drove the PD pin. Every digital node now carries the prefix
    ``dig_``.
 
-2.3 Measures evaluated twice
+3.3 Measures evaluated twice
    A ``.meas`` with ``param=`` that used the node name ``vdd`` passed once and
    failed when ngspice evaluated it again after the control section. The
    benches compute every figure in the control section.
 
-2.4 Comparator decisions flipped in mid-period
+3.4 Comparator decisions flipped in mid-period
    The first whole conversion at tt gave codes up to 88 LSB off, and four
    mismatch samples up to 172 LSB. Each comparator latch had decided
    correctly and then, tens of nanoseconds later with its inputs unchanged,
@@ -97,17 +141,23 @@ named.
    gated latch input and a shorter strobe were tried first on the theory of a
    precharge glitch, did not help, and were taken out again.
 
-3 Verification
+4 Verification
 ==============
 
-3.1 Compensation fault passes the differential loop
+4.1 Compensation fault passes the differential loop
    With both compensation capacitors at a fifth of their area, the
    differential loop keeps 80 degrees at tt, because its non-dominant poles
    lie far above the new unity-gain frequency. The common-mode loop drops to
    34 degrees, so the planted fault is aimed at the row stability_cm.
 
-3.2 Environment restored in the measurement tests
+4.2 Environment restored in the measurement tests
    The tests of the settling post script restored the environment with
    ``array set env``, which had cut the link to the real environment, so
    later runs kept the first SIGNOFF_DIR. Only the two variables are now
    saved and restored.
+
+4.3 Convert runs cut off at 20 minutes
+   With the charge tolerance of note 3.4, a convert run takes 19 to 20
+   minutes of CPU at tt and ss_cold, and the first sign-off runs stopped at
+   the bench's 20-minute limit. The limit of the convert and wake benches is
+   now 60 minutes, and the plan's 4-minute target is listed as unmet.
