@@ -39,21 +39,20 @@ module sequencer #(
     // Schedule
     // -------------------------------------------------------------------------
 
-    localparam int PERIODS     = DIGITS + 1;
-    localparam int LAST        = PERIODS - 1;
+    localparam int LAST         = DIGITS;
     localparam int WAKE_PERIODS = 4;
-    localparam int SUM_WIDTH   = DIGITS + 2;
-    localparam int OFFSET      = 1 << DIGITS;
-    localparam int SHIFT       = DIGITS + 1 - BITS;
+    localparam int SUM_WIDTH    = DIGITS + 2;
+    localparam int OFFSET       = 1 << DIGITS;
+    localparam int SHIFT        = DIGITS + 1 - BITS;
 
-    logic [1:0]           sync;
-    logic [2:0]           wake_count;
-    logic                 converting;
-    logic [3:0]           period;
+    logic [1:0]                  sync;
+    logic [2:0]                  wake_count;
+    logic                        converting;
+    logic [3:0]                  period;
     logic signed [SUM_WIDTH-1:0] sum;
-    logic signed [1:0]    digit;
+    logic signed [1:0]           digit;
     logic signed [SUM_WIDTH-1:0] total;
-    logic [2:0]           dac;
+    logic [2:0]                  dac;
 
     // -------------------------------------------------------------------------
     // Release synchroniser and wake-up count
@@ -73,7 +72,7 @@ module sequencer #(
         end
 
     always_ff @(posedge clk or posedge pd)
-        if (pd)                                         period <= '0;
+        if (pd)              period <= '0;
         else if (converting) period <= (period == LAST) ? '0 : period + 1'b1;
 
     // -------------------------------------------------------------------------
