@@ -51,10 +51,10 @@ at whose centres they sit (40, 170, 300, 430, 560, 690, 820 and 980). The
 untrimmed offset of the mismatch samples lies between -3.5 and -2.5 LSB and
 the gain error between 0 and 0.11%, where an ideal converter reads -0.5 LSB
 of offset because the fit compares code centres with the line through code
-edges. The power-down figure holds the
-analog blocks, the phase generator and the kit buffers of the sequencer
-outputs; the sequencer itself runs in d_cosim, so its leakage is not
-included yet. The first conversion starts 16.78 to 19.99 us after PD falls.
+edges. The power-down figure holds the analog blocks, the phase generator
+and the kit buffers of the sequencer outputs. The sequencer itself runs in
+d_cosim, so its leakage is not included yet. The first conversion starts
+16.78 to 19.99 us after PD falls.
 
 ## 2 Pins
 
