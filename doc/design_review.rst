@@ -225,5 +225,5 @@ listed in the following table with the command that made each.
      - ``signoff run signoff/cyclic_adc.toml`` on 8 cores, times of the run
        folders
      - 19 to 20 minutes at tt and at ss_cold, 14 to 16 at ff_hot, against
-       the plan's 4 minutes at ss_cold; the whole sign-off run took 37
-       minutes and 264 CPU-minutes
+       the plan's 4 minutes at ss_cold; two whole sign-off runs in a fresh
+       clone took 37 and 33 minutes, 264 and 227 CPU-minutes
