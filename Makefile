@@ -5,19 +5,46 @@
 SHELL     := /bin/bash
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-             --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+             --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+# ------------------------------------------------------------------------------
+# Kit fragments
+# ------------------------------------------------------------------------------
+
+# Decks include these rather than naming the kit's files, so that a deck also
+# runs by hand where the kit lives elsewhere. The sign-off drops both and
+# supplies the models of its corner.
+KIT := build/kit/models.spice build/kit/cells.spice
+
+.PHONY: kit
+kit: $(KIT)
+
+build/kit/models.spice: FORCE
+	@mkdir -p build/kit
+	@echo '* models.spice  written by make from PDK_ROOT' > $@.new
+	@echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt' >> $@.new
+	@cmp -s $@.new $@ && rm $@.new || mv $@.new $@
+
+build/kit/cells.spice: FORCE
+	@mkdir -p build/kit
+	@echo '* cells.spice  written by make from PDK_ROOT' > $@.new
+	@echo '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' >> $@.new
+	@cmp -s $@.new $@ && rm $@.new || mv $@.new $@
+
+.PHONY: FORCE
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 
 .PHONY: all netlists
-all: netlists
+all: kit netlists
 
-netlists: $(NETLISTS)
+netlists: kit $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem

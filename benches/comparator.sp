@@ -6,7 +6,7 @@ comparator
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/models.spice
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/ladder.spice
 

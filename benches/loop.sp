@@ -8,7 +8,7 @@ loop.sp
 *------------------------------------------------------------------------------
 .include ../build/xschem/amp.spice
 .include ../build/xschem/bias.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/models.spice
 
 *------------------------------------------------------------------------------
 * Options

@@ -32,48 +32,20 @@ foreach name {SIGNOFF_HEADER SIGNOFF_DIR} {
 # Deck
 # ------------------------------------------------------------------------------
 
-set deck {}
-set control {}
-set inControl 0
-foreach line [split [slurp [file join $root benches loop.sp]] \n] {
-    if {[regexp -nocase {^\s*\.lib\s} $line]} {
-        continue
-    }
-    if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
-        continue
-    }
-    if {[regexp -nocase {^\s*\.end\s*$} $line]} {
-        continue
-    }
-    if {[regexp -nocase {^\s*\.include\s+\S*build/xschem/(\w+)\.spice} $line -> cell]} {
-        set netlist [slurp [file join $root build xschem $cell.spice]]
-        regsub -all -line {^\*\*\.(subckt|ends)} $netlist {.\1} netlist
-        regsub -all -line {^\.end\s*$} $netlist {} netlist
-        lappend deck $netlist
-        continue
-    }
-    if {[regexp -nocase {^\s*\.control} $line]} {
-        set inControl 1
-    }
-    if {$inControl} {
-        lappend control $line
-    } else {
-        lappend deck $line
-    }
-    if {[regexp -nocase {^\s*\.endc} $line]} {
-        set inControl 0
-    }
-}
-if {[llength $control] == 0} {
-    fail "the loop deck has no control section"
+lappend auto_path [file join $root tcl]
+package require adcmeas 1.0
+
+set benchDir [file join $root benches]
+if {[catch {
+    ::adcmeas::deck::schematic [slurp [file join $benchDir loop.sp]] \
+        $root $benchDir $env(SIGNOFF_HEADER)
+} deck]} {
+    fail $deck
 }
 
 set path [file join $env(SIGNOFF_DIR) loop_schematic.sp]
 set channel [open $path w]
-puts $channel [join $deck \n]
-puts $channel ".include $env(SIGNOFF_HEADER)"
-puts $channel [join $control \n]
-puts $channel ".end"
+puts $channel $deck
 close $channel
 
 # ------------------------------------------------------------------------------

@@ -5,8 +5,8 @@
 * Included by the convert, pd and wake decks, which add PD, the inputs and
 * the parameter period.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/models.spice
+.include ../build/kit/cells.spice
 .include ../build/xschem/amp.spice
 .include ../build/xschem/capset.spice
 .include ../build/xschem/comparator.spice

@@ -6,7 +6,7 @@ switch
 * ------------------------------------------------------------------------------
 * Include
 * ------------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/kit/models.spice
 
 * ------------------------------------------------------------------------------
 * Options

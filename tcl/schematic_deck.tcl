@@ -1,0 +1,79 @@
+# ==============================================================================
+# schematic_deck.tcl        a bench deck rebuilt on schematic netlists
+# ==============================================================================
+
+package provide adcmeas 1.0
+
+namespace eval ::adcmeas::deck {
+    namespace export schematic
+}
+
+# Returns the deck TEXT, read from BENCHDIR in a project at ROOT, as a deck
+# that runs from any folder on the xschem netlists under build/xschem, wire
+# loads kept. Model lines and the kit fragments are dropped, because the
+# caller's header supplies the models of its corner; the header is included
+# ahead of the control section.
+proc ::adcmeas::deck::schematic {text root benchDir header} {
+    set deck {}
+    set control {}
+    set inControl 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.lib\s} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+\S*build/kit/} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+\S*build/xschem/(\w+)\.spice\s*$} $line -> cell]} {
+            set netlist [Slurp [file join $root build xschem $cell.spice]]
+            regsub -all -line {^\*\*\.(subckt|ends)} $netlist {.\1} netlist
+            regsub -all -line {^\.end\s*$} $netlist {} netlist
+            lappend deck $netlist
+            continue
+        }
+
+        # any other include is given its full path
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> keyword path]} {
+            set path [string trim $path {"'}]
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file normalize [file join $benchDir $path]]
+            }
+            if {![file readable $path]} {
+                error "schematic deck: cannot read $path"
+            }
+            lappend deck "$keyword$path"
+            continue
+        }
+
+        if {[regexp -nocase {^\s*\.control} $line]} {
+            set inControl 1
+        }
+        if {$inControl} {
+            lappend control $line
+        } else {
+            lappend deck $line
+        }
+        if {[regexp -nocase {^\s*\.endc} $line]} {
+            set inControl 0
+        }
+    }
+    if {[llength $control] == 0} {
+        error "schematic deck: the deck has no control section"
+    }
+    return [join [list {*}$deck ".include $header" {*}$control ".end"] \n]
+}
+
+proc ::adcmeas::deck::Slurp {path} {
+    if {[catch {open $path r} channel]} {
+        error "schematic deck: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
