@@ -53,9 +53,6 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 build/xschem/amp.spice: xschem/ota.sch xschem/cmfb.sch
 
-xschem/capset.sch: xschem/capset.tcl
-	tclsh $<
-
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -70,8 +67,6 @@ build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $(RTL)
 
-xschem/ota.sch xschem/cmfb.sch xschem/amp.sch xschem/ota.sym xschem/cmfb.sym &: xschem/amp_gen.py xschem/schlib.py
-	python3 xschem/amp_gen.py
 
 # ------------------------------------------------------------------------------
 # Set-up, main job and tests

@@ -96,7 +96,7 @@ The repository is organised as shown in the following table.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics; ota, cmfb, amp and capset are typed out by the scripts beside them (amp_gen.py, capset.tcl) |
+| xschem/ | leaf cells as xschem schematics, each size's reason in a text beside its device |
 | spice/ | hand-written levels above the leaves: mdac, subadc, adc_core, and the d_cosim wrapper of the sequencer |
 | rtl/ | sequencer in SystemVerilog |
 | benches/ | ngspice decks and the loop command bench |
