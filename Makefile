@@ -69,6 +69,24 @@ build/rtl/sequencer.vvp: $(RTL)
 
 
 # ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the corners that cross the specification's
+# ranges. CROSSING_JOBS simulations run at once.
+CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_1v62,ss_hot_1v62,ff_cold_1v98,sf_typ,fs_typ,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := settle loop gain comparator switch startup pd
+CROSSING_JOBS    ?= 2
+
+.PHONY: crossings
+crossings: build
+	@mkdir -p build
+	set -o pipefail; signoff sim crossings/cyclic_adc.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings \
+	    2>&1 | tee build/crossings.log
+	tclsh scripts/crossings_tables.tcl build/crossings.log build/crossings/tables.rst
+
+# ------------------------------------------------------------------------------
 # Set-up, main job and tests
 # ------------------------------------------------------------------------------
 
