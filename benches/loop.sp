@@ -91,9 +91,9 @@ Rdf   tp   out  {rhelp}
 Rdx   tp   vx   {rhelp}
 .ends
 
-* differential loop: amplifier as a cell, both outputs broken by Tian probes
-* driven in antiphase
-xdut inp inn outp_a outn_a vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+* differential loop: both outputs broken by Tian probes driven in antiphase,
+* the probed side feeding the CMFB sense inputs and the feedback network
+xdut inp inn outp_a outn_a outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
 Vtp    outp  outp_a  dc 0 ac 0
 Vtn    outn  outn_a  dc 0 ac 0 180
 Itp    0     outp    dc 0 ac 0
@@ -107,20 +107,19 @@ Rhp    outp  xdut.cms  {2*rhelp*(1 - share)/share}
 Rhn    outn  xdut.cms  {2*rhelp*(1 - share)/share}
 Rhs    vs    xdut.cms  {rhelp}
 
-* common-mode loop: the two children of amp wired as in amp, with both core
-* outputs broken by Tian probes driven in phase, so that the break holds the
-* CMFB sense path and the common-mode path through Cf to the inputs
-xcmota  cinp cinn coutp_a coutn_a co1p co1n cxp cxn ccmc vcmi phr phrb pd pdb ibotc cvbp vdd vss ota
-xcmcmfb coutp coutn ccms ccmc vcm vcmi phr phrb pha phab pd pdb cvbp vdd vss cmfb
+* common-mode loop: a second amplifier with both outputs broken by probes
+* driven in phase, so that the break holds the CMFB sense path and the
+* common-mode path through Cf to the inputs
+xcm    cinp cinn coutp_a coutn_a coutp coutn vcmi vcm phr phrb pha phab phr phrb pd pdb ibotc vdd vss amp
 Vcp    coutp  coutp_a  dc 0 ac 0
 Vcn    coutn  coutn_a  dc 0 ac 0
 Icp    0      coutp    dc 0 ac 0
 Icn    0      coutn    dc 0 ac 0
 Xcp    cinp  ctpp  coutp  vcm vcmi vx pha phab vdd vss phase_a_side
 Xcn    cinn  ctpn  coutn  vcm vcmi vx pha phab vdd vss phase_a_side
-Rcp    coutp  ccms  {2*rhelp*(1 - share)/share}
-Rcn    coutn  ccms  {2*rhelp*(1 - share)/share}
-Rcs    vs     ccms  {rhelp}
+Rcp    coutp  xcm.cms  {2*rhelp*(1 - share)/share}
+Rcn    coutn  xcm.cms  {2*rhelp*(1 - share)/share}
+Rcs    vs     xcm.cms  {rhelp}
 
 *------------------------------------------------------------------------------
 * Measures

@@ -107,7 +107,7 @@ Cps   sb   vss  46f
 Cpq   qb   vss  92f
 .ends
 
-xdut inp inn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+xdut inp inn outp outn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
 Xsp  inp  outp  vinp  vcm vcmi top bot botb pha phab vdd vss mdac_side
 Xsn  inn  outn  vinn  vcm vcmi top bot botb pha phab vdd vss mdac_side
 
