@@ -4,8 +4,9 @@
 
 SHELL     := /bin/bash
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-             --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+XSCHEMTCL := set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEMTCL)'
+XSCHEMLVS := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEMTCL); set lvs_ignore 1'
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -54,6 +55,24 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/xschem/amp.spice: xschem/ota.sch xschem/cmfb.sch
 
 # ------------------------------------------------------------------------------
+# LVS netlists
+# ------------------------------------------------------------------------------
+
+# The wire-load estimates carry lvs_ignore, so these leave them out, while the
+# plain netlists above keep them for the schematic simulations.
+LVS_NETLISTS := build/xschem/lvs/amp.spice
+
+.PHONY: lvs-netlists
+lvs-netlists: $(LVS_NETLISTS)
+
+build/xschem/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	$(XSCHEMLVS) -o build/xschem/lvs -N $*.spice $<
+	@test -s $@
+
+build/xschem/lvs/amp.spice: xschem/ota.sch xschem/cmfb.sch
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
@@ -79,7 +98,7 @@ setup:
 	bash scripts/setup.sh
 
 build: setup
-	$(MAKE) netlists rtl
+	$(MAKE) netlists lvs-netlists rtl
 
 # one whole conversion run at the typical corner, codes printed
 convert: build
