@@ -73,6 +73,25 @@ build/xschem/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/xschem/lvs/amp.spice: xschem/ota.sch xschem/cmfb.sch
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/amp.gds
+
+# Magic writes the generated device cells beside the top cell, so it runs in
+# a fresh output folder; stdin is closed so that a script error ends the run.
+build/layout/amp.gds: layout/amp.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp.tcl \
+	    < /dev/null > amp.log 2>&1
+	@grep '^amp: DRC errors' build/layout/amp.log || (tail -20 build/layout/amp.log; false)
+	@test -s $@
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
@@ -98,7 +117,7 @@ setup:
 	bash scripts/setup.sh
 
 build: setup
-	$(MAKE) netlists lvs-netlists rtl
+	$(MAKE) netlists lvs-netlists layout rtl
 
 # one whole conversion run at the typical corner, codes printed
 convert: build
