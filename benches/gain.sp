@@ -118,97 +118,6 @@ let out_cm = (v(outp) + v(outn)) / 2
 let in_cm = (v(inp) + v(inn)) / 2
 echo "common mode: outputs $&out_cm V, inputs $&in_cm V"
 
-* headroom of every stacked device: |vds| - |vdsat| in mV
-echo "device     vds_mv   vdsat_mv  margin_mv"
-let vds = abs(@m.xdut.xota.xmt.msky130_fd_pr__pfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "Mt     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M1     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M2     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M3     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M4     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm3c.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm3c.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M3C    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm4c.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm4c.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M4C    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M5     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M6     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M7     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm8.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M8     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M9     $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M10    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M11    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm12.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M12    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm13.msky130_fd_pr__pfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm13.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M13    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xota.xm14.msky130_fd_pr__pfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xota.xm14.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "M14    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xcmfb.xme0.msky130_fd_pr__pfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xcmfb.xme0.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "ME0    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xcmfb.xme1.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let vdsat = abs(@m.xdut.xcmfb.xme1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let margin = vds - vdsat
-echo "ME1    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xcmfb.xme2.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
-let vdsat = abs(@m.xdut.xcmfb.xme2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
-let margin = vds - vdsat
-echo "ME2    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xcmfb.xme3.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xcmfb.xme3.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "ME3    $&vds $&vdsat $&margin"
-let vds = abs(@m.xdut.xcmfb.xme4.msky130_fd_pr__nfet_01v8[vds]) * 1000
-let vdsat = abs(@m.xdut.xcmfb.xme4.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let margin = vds - vdsat
-echo "ME4    $&vds $&vdsat $&margin"
-
 * open-loop response
 ac dec 20 0.1 1G
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
