@@ -91,6 +91,10 @@ build/layout/amp.gds: layout/amp.tcl
 	@grep '^amp: DRC errors' build/layout/amp.log || (tail -20 build/layout/amp.log; false)
 	@test -s $@
 
+# picture for the docs, remade by hand after a layout change
+doc/amp_layout.png: build/layout/amp.gds doc/amp_layout.py
+	$(PYTHON_EXE) doc/amp_layout.py build/layout/amp.gds $@
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
