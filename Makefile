@@ -4,8 +4,9 @@
 
 SHELL     := /bin/bash
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-             --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+XSCHEMTCL := set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+XSCHEM    := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEMTCL)'
+XSCHEMLVS := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEMTCL); set lvs_ignore 1'
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -54,6 +55,47 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 build/xschem/amp.spice: xschem/ota.sch xschem/cmfb.sch
 
 # ------------------------------------------------------------------------------
+# LVS netlists
+# ------------------------------------------------------------------------------
+
+# The wire-load estimates carry lvs_ignore, so these leave them out, while the
+# plain netlists above keep them for the schematic simulations.
+LVS_NETLISTS := build/xschem/lvs/amp.spice
+
+.PHONY: lvs-netlists
+lvs-netlists: $(LVS_NETLISTS)
+
+build/xschem/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	$(XSCHEMLVS) -o build/xschem/lvs -N $*.spice $<
+	@test -s $@
+
+build/xschem/lvs/amp.spice: xschem/ota.sch xschem/cmfb.sch
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/amp.gds
+
+# Magic writes the generated device cells beside the top cell, so it runs in
+# a fresh output folder; stdin is closed so that a script error ends the run.
+build/layout/amp.gds: layout/amp.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/amp.tcl \
+	    < /dev/null > amp.log 2>&1
+	@grep '^amp: DRC errors' build/layout/amp.log || (tail -20 build/layout/amp.log; false)
+	@test -s $@
+
+# picture for the docs, remade by hand after a layout change
+doc/amp_layout.png: build/layout/amp.gds doc/amp_layout.py
+	$(PYTHON_EXE) doc/amp_layout.py build/layout/amp.gds $@
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
@@ -97,7 +139,7 @@ setup:
 	bash scripts/setup.sh
 
 build: setup
-	$(MAKE) netlists rtl
+	$(MAKE) netlists lvs-netlists layout rtl
 
 # one whole conversion run at the typical corner, codes printed
 convert: build
