@@ -7,10 +7,11 @@ package provide adcmeas 1.0
 namespace eval ::adcmeas::settle {
     namespace export time slew fit worst
 
-    # Level spacing for the slew search, fraction of peak that still slews,
-    # and the error range of the exponential tail
+    # Level spacing for the slew search, shortest slewing run, slope ratio
+    # that still counts as even, and the error range of the exponential tail
     variable levelStep    0.05
     variable levelTop     0.95
+    variable slewSpan     0.15
     variable slewFraction 0.9
     variable tailTop      0.3
     variable tailBottom   0.001
@@ -57,6 +58,8 @@ proc ::adcmeas::settle::time {times values t0 band {final ""}} {
     return [expr {max(0.0, $entry - $t0)}]
 }
 
+# Mean slope between two fractions of the step, with the levels timed as in
+# fit below
 proc ::adcmeas::settle::slew {times values t0 {from 0.1} {to 0.9}} {
     CheckRecord $times $values
     CheckStart $times $t0
@@ -72,8 +75,8 @@ proc ::adcmeas::settle::slew {times values t0 {from 0.1} {to 0.9}} {
         error "step is zero"
     }
 
-    set timeFrom [Crossing $times $values $t0 $start [expr {$start + $from * $step}] $step]
-    set timeTo   [Crossing $times $values $t0 $start [expr {$start + $to * $step}] $step]
+    lassign [Progress $times $values $t0 $start $step] progressTimes progress
+    lassign [Crossings $progressTimes $progress [list $from $to]] timeFrom timeTo
     if {$timeTo <= $timeFrom} {
         error "step edge is not resolved by the time points"
     }
@@ -82,20 +85,27 @@ proc ::adcmeas::settle::slew {times values t0 {from 0.1} {to 0.9}} {
 
 # First-order fit of a step: slewing, then an exponential tail.
 #
-# The record is cut at the first crossings of levels every 5% of the step, up
-# to 95%, and the mean slope of each 5% segment is taken. The slewing part is
-# the run of adjacent segments around the steepest one whose slope is at least
-# 90% of it. Its mean slope is the slew rate and its last crossing is t_slew.
-# The segments smooth out timestep noise and short spikes from clock
-# feedthrough. tau comes from a least-squares line through ln|v - final|
-# against time, over the contiguous points after t_slew whose error lies
-# between 0.1% of the step and the smaller of 30% of the step and half the
-# error at t_slew. The halving keeps the bend at the end of slewing out of the
-# fit. Ringing through zero ends the tail early, so the fit suits monotonic
-# settling only.
+# The record is cut at levels every 5% of the step, up to 95%. Each level is
+# timed at its last crossing before the next level up, so clock feedthrough
+# that jumps ahead at T0 and rings back is not taken for progress. The
+# slewing run starts from the steepest window of segments spanning 15% of the
+# step in which every segment slope lies within 10% of the window's mean.
+# It grows upward while each segment keeps nearer its predecessor's slope
+# than the slope an exponential would fall to over the same levels, with one
+# odd segment allowed between two that slew. An exponential ends the run
+# after the window, while a slew that sags a little stays in it. A segment
+# over 10% steeper than its neighbour ends the run on either side. The run's
+# mean slope is the slew rate and its last level time is t_slew.
+#
+# tau comes from a least-squares line through ln|v - final| against time,
+# over the contiguous points after t_slew whose error lies between 0.1% of
+# the step and the smaller of 30% of the step and half the error at t_slew.
+# The halving keeps the bend at the end of slewing out of the fit. Ringing
+# through zero ends the tail early, so the fit suits monotonic settling only.
 proc ::adcmeas::settle::fit {times values t0 {final ""}} {
     variable levelStep
     variable levelTop
+    variable slewSpan
     variable slewFraction
     variable tailTop
     variable tailBottom
@@ -112,31 +122,67 @@ proc ::adcmeas::settle::fit {times values t0 {final ""}} {
         error "step is zero"
     }
 
-    # Level crossings and segment slopes
+    # Level times and segment slopes
     set levelCount [expr {round($levelTop / $levelStep)}]
-    set crossings [list $t0]
-    for {set level 1} {$level <= $levelCount} {incr level} {
-        lappend crossings [Crossing $times $values $t0 $start \
-            [expr {$start + $level * $levelStep * $step}] $step]
+    set levels {}
+    for {set level 0} {$level <= $levelCount} {incr level} {
+        lappend levels [expr {$level * $levelStep}]
     }
+    lassign [Progress $times $values $t0 $start $step] progressTimes progress
+    set crossings [Crossings $progressTimes $progress $levels]
     set slopes {}
     for {set segment 0} {$segment < $levelCount} {incr segment} {
         set span [expr {[lindex $crossings $segment+1] - [lindex $crossings $segment]}]
         if {$span <= 0} {
             error "step edge is not resolved by the time points"
         }
-        lappend slopes [expr {abs($levelStep * $step) / $span}]
+        lappend slopes [expr {$levelStep / $span}]
     }
 
-    # Slewing run around the steepest segment
-    set peak [lindex [lsort -real -decreasing $slopes] 0]
-    set first [lsearch -exact -real $slopes $peak]
-    set last $first
-    while {$first > 0 && [lindex $slopes $first-1] >= $slewFraction * $peak} {
+    # Steepest even window
+    set windowLength [expr {round($slewSpan / $levelStep)}]
+    set rate 0.0
+    for {set first 0} {$first + $windowLength <= $levelCount} {incr first} {
+        set last [expr {$first + $windowLength - 1}]
+        set mean [expr {$windowLength * $levelStep
+                        / ([lindex $crossings $last+1] - [lindex $crossings $first])}]
+        set even 1
+        foreach slope [lrange $slopes $first $last] {
+            if {$slope < $slewFraction * $mean || $slope * $slewFraction > $mean} {
+                set even 0
+                break
+            }
+        }
+        if {$even && $mean > $rate} {
+            set rate $mean
+            set windowFirst $first
+            set windowLast $last
+        }
+    }
+    if {$rate == 0} {
+        error "no even slope over [expr {round($slewSpan * 100)}]% of the step"
+    }
+
+    # Slewing run grown from the window
+    set first $windowFirst
+    set last $windowLast
+    while {$first > 0} {
+        set slope [lindex $slopes $first-1]
+        set next  [lindex $slopes $first]
+        if {$slope < $slewFraction * $next || $slope * $slewFraction > $next} {
+            break
+        }
         incr first -1
     }
-    while {$last < $levelCount - 1 && [lindex $slopes $last+1] >= $slewFraction * $peak} {
-        incr last
+    while {$last < $levelCount - 1} {
+        if {[Slewing $slopes [expr {$last + 1}]]} {
+            incr last
+        } elseif {$last < $levelCount - 2 && [Slewing $slopes [expr {$last + 2}]]
+                && [lindex $slopes $last+1] * $slewFraction <= [lindex $slopes $last]} {
+            incr last 2
+        } else {
+            break
+        }
     }
     set slewStart [lindex $crossings $first]
     set slewEnd   [lindex $crossings $last+1]
@@ -163,15 +209,15 @@ proc ::adcmeas::settle::fit {times values t0 {final ""}} {
     if {[llength $tailTimes] < 3} {
         error "only [llength $tailTimes] points in the exponential tail"
     }
-    set rate [LineSlope $tailTimes $tailLogs]
-    if {!($rate < 0)} {
+    set tailRate [LineSlope $tailTimes $tailLogs]
+    if {!($tailRate < 0)} {
         error "tail error does not decay"
     }
 
     return [dict create \
         slew   $slew \
         t_slew [expr {$slewEnd - $t0}] \
-        tau    [expr {-1.0 / $rate}]]
+        tau    [expr {-1.0 / $tailRate}]]
 }
 
 # Largest of several settling times, returned with its index
@@ -246,27 +292,67 @@ proc ::adcmeas::settle::ValueAt {times values time} {
                   * ($time - $timeBefore) / ($timeAfter - $timeBefore)}]
 }
 
-# First time at or after t0 where the signal reaches level, moving in the
-# direction of step
-proc ::adcmeas::settle::Crossing {times values t0 start level step} {
-    set direction [expr {$step > 0 ? 1.0 : -1.0}]
-    if {($start - $level) * $direction >= 0} {
-        return $t0
-    }
-    set timeBefore $t0
-    set valueBefore $start
+# Record from T0 on as a fraction of the step, starting at 0 at T0
+proc ::adcmeas::settle::Progress {times values t0 start step} {
+    set progressTimes [list $t0]
+    set progress [list 0.0]
     foreach time $times value $values {
-        if {$time <= $t0} {
+        if {$time > $t0} {
+            lappend progressTimes $time
+            lappend progress [expr {($value - $start) / $step}]
+        }
+    }
+    list $progressTimes $progress
+}
+
+# Time of each level (ascending fractions of the step). The highest is timed
+# at its first crossing, and every lower one at its last upward crossing
+# before the level above it, or at T0 when the record never falls below it.
+proc ::adcmeas::settle::Crossings {times progress levels} {
+    set count [llength $progress]
+    set top [lindex $levels end]
+    set index 0
+    while {$index < $count && [lindex $progress $index] < $top} {
+        incr index
+    }
+    if {$index == $count} {
+        error "signal never crosses [format %g $top] of the step after T0"
+    }
+
+    set result {}
+    for {set level [expr {[llength $levels] - 1}]} {$level >= 0} {incr level -1} {
+        set fraction [lindex $levels $level]
+        while {$index > 0 && [lindex $progress $index-1] >= $fraction} {
+            incr index -1
+        }
+        if {$index == 0} {
+            set result [linsert $result 0 [lindex $times 0]]
             continue
         }
-        if {($value - $level) * $direction >= 0} {
-            return [expr {$timeBefore + ($time - $timeBefore)
-                          * ($level - $valueBefore) / ($value - $valueBefore)}]
-        }
-        set timeBefore $time
-        set valueBefore $value
+        set timeBefore  [lindex $times $index-1]
+        set valueBefore [lindex $progress $index-1]
+        set timeAfter   [lindex $times $index]
+        set valueAfter  [lindex $progress $index]
+        set result [linsert $result 0 [expr {$timeBefore + ($timeAfter - $timeBefore)
+            * ($fraction - $valueBefore) / ($valueAfter - $valueBefore)}]]
     }
-    error "signal never crosses $level after T0"
+    return $result
+}
+
+# Whether a segment keeps slewing after the one below it: no more than 10%
+# steeper, and nearer the same slope than the slope an exponential would fall
+# to over the step in error between the two
+proc ::adcmeas::settle::Slewing {slopes segment} {
+    variable levelStep
+    variable slewFraction
+    set slope    [lindex $slopes $segment]
+    set previous [lindex $slopes $segment-1]
+    if {$slope * $slewFraction > $previous} {
+        return 0
+    }
+    set errorRatio [expr {(1.0 - ($segment + 0.5) * $levelStep)
+                          / (1.0 - ($segment - 0.5) * $levelStep)}]
+    expr {$slope >= $previous * (1.0 + $errorRatio) / 2.0}
 }
 
 # Least-squares slope of y against x

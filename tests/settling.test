@@ -62,6 +62,22 @@ proc slewSettle {times t0 rate tau step {start 0.0}} {
     }
 }
 
+# Clock feedthrough at T0: a damped sine of the given peak amplitude, period
+# and decay time added to a record. It jumps ahead of the step and rings
+# below the start, as the amplifier output does at the start of phase A.
+proc feedthrough {times values t0 amplitude period decay} {
+    set pi [expr {acos(-1.0)}]
+    lmap time $times value $values {
+        set elapsed [expr {$time - $t0}]
+        if {$elapsed <= 0} {
+            set value
+        } else {
+            expr {$value + $amplitude * sin(2 * $pi * $elapsed / $period)
+                  * exp(-$elapsed / $decay)}
+        }
+    }
+}
+
 proc near {actual expected fraction} {
     expr {abs($actual - $expected) <= $fraction * abs($expected)}
 }
@@ -248,8 +264,11 @@ test settle-4.14 {times that run backwards} -body {
 set postTimes [uniformTimes 1e-9 2.5e-6]
 set postTime [expr {340e-9 + 60e-9 * log(120 / 0.8)}]
 
-proc writeSettleRaw {directory times {stopIndex end} {cut 0}} {
+proc writeSettleRaw {directory times {stopIndex end} {cut 0} {ring 0.0}} {
     set difference [slewSettle $times 0.5e-6 2e6 60e-9 0.8]
+    if {$ring != 0} {
+        set difference [feedthrough $times $difference 0.5e-6 $ring 4e-9 4e-9]
+    }
     set count [llength [lrange $times 0 $stopIndex]]
     set header "Title: settle\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
     append header "No. Variables: 3\nNo. Points: $count\nVariables:\n"
@@ -382,6 +401,64 @@ test settle-5.9 {settle_post with a start time outside the record} -body {
     writeText [file join $directory settle.t0] 0.5
     runPost $directory
 } -match glob -result {1 {*outside the record*}}
+
+# ------------------------------------------------------------------------------
+# Feedthrough ahead of the slew
+# ------------------------------------------------------------------------------
+
+# Settle bench at ss_cold in shape: 4.4 V/us down to 220 mV from final, then
+# tau = 50 ns, with a 4 ns ring of about 40 mV peak at T0. Slewing ends at
+# 132 ns. A fit taken from the steepest 5% of the step reads the ring as a
+# slew of near 40 V/us.
+set ringTimes [uniformTimes 0.1e-9 1e-6]
+set ringRising [feedthrough $ringTimes \
+    [slewSettle $ringTimes 50e-9 4.4e6 50e-9 0.8] 50e-9 0.05 4e-9 4e-9]
+
+test settle-6.1 {slew and tau behind a feedthrough ring} -body {
+    set result [::adcmeas::settle::fit $ringTimes $ringRising 50e-9]
+    list [near [dict get $result slew] 4.4e6 0.05] \
+        [near [dict get $result tau] 50e-9 0.05] \
+        [between [dict get $result t_slew] 120e-9 145e-9]
+} -result {1 1 1}
+
+test settle-6.2 {falling step behind a feedthrough ring on an uneven grid} -body {
+    set times [unevenTimes 0.2e-9 1e-6 1138]
+    set values [feedthrough $times \
+        [slewSettle $times 50e-9 4.4e6 50e-9 -0.8 1.3] 50e-9 -0.05 4e-9 4e-9]
+    set result [::adcmeas::settle::fit $times $values 50e-9]
+    list [near [dict get $result slew] -4.4e6 0.05] \
+        [near [dict get $result tau] 50e-9 0.05] \
+        [between [dict get $result t_slew] 120e-9 145e-9]
+} -result {1 1 1}
+
+# A 150 mV ring passes the 10% level 0.5 ns after T0, while the slew itself
+# reaches it at 18 ns
+test settle-6.3 {slew between fractions behind a ring that passes the first} -body {
+    set values [feedthrough $ringTimes \
+        [slewSettle $ringTimes 50e-9 4.4e6 50e-9 0.8] 50e-9 0.15 4e-9 4e-9]
+    near [::adcmeas::settle::slew $ringTimes $values 50e-9 0.1 0.6] 4.4e6 0.02
+} -result 1
+
+# Output that jumps 40 mV at T0 and slews on from there without falling back
+test settle-6.4 {slew after a held jump} -body {
+    set values [lmap time $ringTimes value \
+            [slewSettle $ringTimes 50e-9 4.4e6 50e-9 0.76] {
+        expr {$time > 50e-9 ? $value + 0.04 : $value}
+    }]
+    set result [::adcmeas::settle::fit $ringTimes $values 50e-9]
+    list [near [dict get $result slew] 4.4e6 0.05] \
+        [near [dict get $result tau] 50e-9 0.05]
+} -result {1 1}
+
+test settle-6.5 {settle_post figures behind a feedthrough ring} -body {
+    set directory [postDir post_ring]
+    writeSettleRaw $directory $postTimes end 0 0.05
+    writeText [file join $directory settle.t0] 5e-07
+    lassign [runPost $directory] status output
+    list $status [near [figure $output slew_v_per_us] 2.0 0.05] \
+        [near [figure $output tau_ns] 60.0 0.05] \
+        [near [figure $output time_us] [expr {$postTime * 1e6}] 0.02]
+} -result {0 1 1 1}
 
 file delete -force {*}$postDirs
 cleanupTests
