@@ -1,0 +1,127 @@
+amp_offset
+*==============================================================================
+* amp_offset.sp   input-referred offset of the MDAC amplifier
+*==============================================================================
+
+*------------------------------------------------------------------------------
+* Include
+*------------------------------------------------------------------------------
+.include ../build/xschem/amp.spice
+.include ../build/xschem/bias.spice
+.include ../build/kit/models.spice
+
+*------------------------------------------------------------------------------
+* Options
+*------------------------------------------------------------------------------
+.option gmin=1e-15 reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+*------------------------------------------------------------------------------
+* Parameters
+*------------------------------------------------------------------------------
+.param vdd    = 1.8
+.param vcm    = 0.9
+.param vcmi   = 0.5
+.param vicm   = {vcmi}
+.param rfb    = 1G
+.param rhelp  = 1G
+.param share  = 0.9
+.csparam vcm_level = {vcm}
+
+*------------------------------------------------------------------------------
+* Force
+*------------------------------------------------------------------------------
+Vdd    vdd     0  {vdd}
+Vddb   vddb    0  {vdd}
+Vss    vss     0  0
+
+* references through their source impedance
+Vcm    vcm_s   0  {vcm}
+Rcm    vcm_s   vcm   100
+Vcmi   vcmi_s  0  {vcmi}
+Rcmi   vcmi_s  vcmi  100
+
+* DC images of the stored charge: with the outputs at VCM, vx puts the top
+* plates at vicm through equal resistors, and vs puts the CMFB sense node at
+* VCMI through a divider of the same ratio as its capacitors
+Vx     vx      0  {2*vicm - vcm}
+Vs     vs      0  {(vcmi - share*vcm) / (1 - share)}
+
+* phase A held, power-down released
+Vphr   phr_s   0  0
+Vphrb  phrb_s  0  {vdd}
+Vpha   pha_s   0  {vdd}
+Vphab  phab_s  0  0
+Vpd    pd_s    0  0
+Vpdb   pdb_s   0  {vdd}
+Rphr   phr_s   phr   1k
+Rphrb  phrb_s  phrb  1k
+Rpha   pha_s   pha   1k
+Rphab  phab_s  phab  1k
+Rpd    pd_s    pd    1k
+Rpdb   pdb_s   pdb   1k
+
+* the macro's own bias block
+xbias  pd pdb ibota vddb 0 bias
+
+* differential drive of the DC feedback network, held at zero
+Vsp    sp      vx    dc 0
+Vsn    sn      vx    dc 0
+
+*------------------------------------------------------------------------------
+* DUT
+*------------------------------------------------------------------------------
+xdut inp inn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+
+* MDAC load in phase A: Cf, Cs, sampling set and comparator
+XCfp  inp   outp  sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
+XCfn  inn   outn  sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
+XCsp  inp   vcm   sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
+XCsn  inn   vcm   sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
+XCqp  vcmi  outp  sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCqn  vcmi  outn  sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+Ccp   outp  vss   30f
+Ccn   outn  vss   30f
+
+* DC feedback, far below the band of interest
+Rfp   outp  inp   {rfb}
+Rfn   outn  inn   {rfb}
+Rsp   sp    inp   {rfb}
+Rsn   sn    inn   {rfb}
+
+* DC image of the CMFB charge on the sense node; CMS is the net named in
+* amp.sch, so an extracted view must keep that label
+Rhp   outp  xdut.cms  {2*rhelp*(1 - share)/share}
+Rhn   outn  xdut.cms  {2*rhelp*(1 - share)/share}
+Rhs   vs    xdut.cms  {rhelp}
+
+*------------------------------------------------------------------------------
+* Measures
+*------------------------------------------------------------------------------
+* The DC network of the gain bench closes the amplifier with a gain of -1, so
+* its inputs settle where the output would be zero with no feedback.
+* vos_mv: v(inp) - v(inn) at the operating point; vod_mv: the output, twice it
+
+*------------------------------------------------------------------------------
+* Probe
+*------------------------------------------------------------------------------
+.save v(inp) v(inn) v(outp) v(outn)
+
+*------------------------------------------------------------------------------
+* Control
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set noaskquit
+
+op
+let out_cm = (v(outp) + v(outn)) / 2
+if abs(out_cm - vcm_level) > 0.1
+  echo "error: output common mode more than 0.1 V from VCM"
+else
+  let vos_mv = (v(inp) - v(inn)) * 1e3
+  let vod_mv = (v(outp) - v(outn)) * 1e3
+  print vos_mv vod_mv out_cm
+end
+.endc
+
+.end
