@@ -70,7 +70,7 @@ Vsn    sn      vx    dc 0
 *------------------------------------------------------------------------------
 * DUT
 *------------------------------------------------------------------------------
-xdut inp inn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+xdut inp inn outp outn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
 
 * MDAC load in phase A: Cf, Cs, sampling set and comparator
 XCfp  inp   outp  sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
