@@ -104,106 +104,129 @@ CDLB2 dlb2 0 10f
 .control
 set num_threads=1
 
-* Common modes repeated from the parameters above, keep both in step
-set cml = 0.85
-set cmh = 0.95
+* Common modes of the two passes, group 1 then group 2. The first pass
+* brackets VCM by 50 mV, the second sits where the amplifier's output common
+* mode ends in the amplify phase, 55 to 105 mV over VCM across the corners.
+set cmlows  = ( 0.85 1.00 )
+set cmhighs = ( 0.95 1.05 )
+set tags    = ( cm085 cm100 )
+set tagh    = ( cm095 cm105 )
 
-* Bisection on the differential input of each group, 14 steps from a 350 mV
-* bracket, first for the high thresholds, then for the low ones. A decision
-* is read after the second strobe. Shell variables carry the state because
-* each run opens a new plot.
-set lo1 = 0.05
-set hi1 = 0.4
-set lo2 = 0.05
-set hi2 = 0.4
-repeat 14
-  let m = 0.5*($lo1 + $hi1)
-  let v = $cml + 0.5*m
-  alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
-  alter vg1n dc = $cml - 0.5*$&m
-  set m1 = "$&m"
-  let m = 0.5*($lo2 + $hi2)
-  alter vg2p dc = $cmh + 0.5*$&m
-  alter vg2n dc = $cmh - 0.5*$&m
-  set m2 = "$&m"
-  tran 0.1n 1.7u 0 5n
-  let last  = length(time) - 1
-  let vhalf = 0.5*v(vdd)[0]
-  if v(dh1)[last] gt vhalf
-    set hi1 = "$m1"
-  else
-    set lo1 = "$m1"
+foreach pass 1 2
+  set cml = $cmlows[$pass]
+  set cmh = $cmhighs[$pass]
+
+  * Bisection on the differential input of each group, 14 steps from a
+  * 350 mV bracket, first for the high thresholds, then for the low ones. A
+  * decision is read after the second strobe. Shell variables carry the
+  * state because each run opens a new plot.
+  set lo1 = 0.05
+  set hi1 = 0.4
+  set lo2 = 0.05
+  set hi2 = 0.4
+  repeat 14
+    let m = 0.5*($lo1 + $hi1)
+    let v = $cml + 0.5*m
+    alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
+    alter vg1n dc = $cml - 0.5*$&m
+    set m1 = "$&m"
+    let m = 0.5*($lo2 + $hi2)
+    alter vg2p dc = $cmh + 0.5*$&m
+    alter vg2n dc = $cmh - 0.5*$&m
+    set m2 = "$&m"
+    tran 0.1n 1.7u 0 5n
+    let last  = length(time) - 1
+    let vhalf = 0.5*v(vdd)[0]
+    if v(dh1)[last] gt vhalf
+      set hi1 = "$m1"
+    else
+      set lo1 = "$m1"
+    end
+    if v(dh2)[last] gt vhalf
+      set hi2 = "$m2"
+    else
+      set lo2 = "$m2"
+    end
+    let tap_diff_mv = (v(thp1)[last] - v(thn1)[last])*1e3
+    set tapdiff = "$&tap_diff_mv"
+    destroy $curplot
   end
-  if v(dh2)[last] gt vhalf
-    set hi2 = "$m2"
-  else
-    set lo2 = "$m2"
+  let thr = 500*($lo1 + $hi1)
+  set thh1_$pass = "$&thr"
+  let thr = 500*($lo2 + $hi2)
+  set thh2_$pass = "$&thr"
+
+  * decision time 1 mV either side of the high threshold at 0.85 V, input
+  * moved in precharge
+  if $pass eq 1
+    let vpl = $cml + 0.25*($lo1 + $hi1) - 1e-3
+    let vph = $cml + 0.25*($lo1 + $hi1) + 1e-3
+    alter @vg1p[pulse] = [ $&vpl $&vph 1e-6 2e-9 2e-9 998e-9 2e-6 ]
+    alter vg1n dc = $cml - 0.25*($lo1 + $hi1)
+    tran 0.1n 3u 0 5n
+    let vhalf = 0.5*v(vdd)[0]
+    meas tran tdec_rise trig v(strb1) val=$&vhalf rise=2 targ v(dh1) val=$&vhalf rise=1 td=1.2u
+    meas tran tdec_fall trig v(strb1) val=$&vhalf rise=3 targ v(dh1) val=$&vhalf fall=1 td=2.2u
+    let tdec = 1e9*((tdec_rise gt tdec_fall)*tdec_rise + (tdec_rise le tdec_fall)*tdec_fall)
+    set tdec = "$&tdec"
+    destroy $curplot
   end
-  let tap_diff_mv = (v(thp1)[last] - v(thn1)[last])*1e3
-  set tapdiff = "$&tap_diff_mv"
-  destroy $curplot
+
+  set lo1 = -0.4
+  set hi1 = -0.05
+  set lo2 = -0.4
+  set hi2 = -0.05
+  repeat 14
+    let m = 0.5*($lo1 + $hi1)
+    let v = $cml + 0.5*m
+    alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
+    alter vg1n dc = $cml - 0.5*$&m
+    set m1 = "$&m"
+    let m = 0.5*($lo2 + $hi2)
+    alter vg2p dc = $cmh + 0.5*$&m
+    alter vg2n dc = $cmh - 0.5*$&m
+    set m2 = "$&m"
+    tran 0.1n 1.7u 0 5n
+    let last  = length(time) - 1
+    let vhalf = 0.5*v(vdd)[0]
+    if v(dl1)[last] gt vhalf
+      set hi1 = "$m1"
+    else
+      set lo1 = "$m1"
+    end
+    if v(dl2)[last] gt vhalf
+      set hi2 = "$m2"
+    else
+      set lo2 = "$m2"
+    end
+    destroy $curplot
+  end
+  let thr = 500*($lo1 + $hi1)
+  set thl1_$pass = "$&thr"
+  let thr = 500*($lo2 + $hi2)
+  set thl2_$pass = "$&thr"
 end
-let thr = 500*($lo1 + $hi1)
-set thh1 = "$&thr"
-let thr = 500*($lo2 + $hi2)
-set thh2 = "$&thr"
 
-* decision time 1 mV either side of the high threshold at cmlow, input
-* moved in precharge
-let vpl = $cml + 0.25*($lo1 + $hi1) - 1e-3
-let vph = $cml + 0.25*($lo1 + $hi1) + 1e-3
-alter @vg1p[pulse] = [ $&vpl $&vph 1e-6 2e-9 2e-9 998e-9 2e-6 ]
-alter vg1n dc = $cml - 0.25*($lo1 + $hi1)
-tran 0.1n 3u 0 5n
-let vhalf = 0.5*v(vdd)[0]
-meas tran tdec_rise trig v(strb1) val=$&vhalf rise=2 targ v(dh1) val=$&vhalf rise=1 td=1.2u
-meas tran tdec_fall trig v(strb1) val=$&vhalf rise=3 targ v(dh1) val=$&vhalf fall=1 td=2.2u
-let tdec = 1e9*((tdec_rise gt tdec_fall)*tdec_rise + (tdec_rise le tdec_fall)*tdec_fall)
-set tdec = "$&tdec"
-destroy $curplot
-
-set lo1 = -0.4
-set hi1 = -0.05
-set lo2 = -0.4
-set hi2 = -0.05
-repeat 14
-  let m = 0.5*($lo1 + $hi1)
-  let v = $cml + 0.5*m
-  alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
-  alter vg1n dc = $cml - 0.5*$&m
-  set m1 = "$&m"
-  let m = 0.5*($lo2 + $hi2)
-  alter vg2p dc = $cmh + 0.5*$&m
-  alter vg2n dc = $cmh - 0.5*$&m
-  set m2 = "$&m"
-  tran 0.1n 1.7u 0 5n
-  let last  = length(time) - 1
-  let vhalf = 0.5*v(vdd)[0]
-  if v(dl1)[last] gt vhalf
-    set hi1 = "$m1"
-  else
-    set lo1 = "$m1"
-  end
-  if v(dl2)[last] gt vhalf
-    set hi2 = "$m2"
-  else
-    set lo2 = "$m2"
-  end
-  destroy $curplot
-end
-
-let thr_high_mv_cm085 = $thh1
-let thr_high_mv_cm095 = $thh2
-let thr_low_mv_cm085  = 500*($lo1 + $hi1)
-let thr_low_mv_cm095  = 500*($lo2 + $hi2)
+let thr_high_mv_cm085 = $thh1_1
+let thr_high_mv_cm095 = $thh2_1
+let thr_low_mv_cm085  = $thl1_1
+let thr_low_mv_cm095  = $thl2_1
+let thr_high_mv_cm100 = $thh1_2
+let thr_high_mv_cm105 = $thh2_2
+let thr_low_mv_cm100  = $thl1_2
+let thr_low_mv_cm105  = $thl2_2
 let tap_diff_mv = $tapdiff
 let tdec_ns = $tdec
 
 * a result stuck at the bracket means the threshold lies outside it
 let valid = (thr_high_mv_cm085 gt 51) * (thr_high_mv_cm085 lt 399)
 let valid = valid * (thr_high_mv_cm095 gt 51) * (thr_high_mv_cm095 lt 399)
+let valid = valid * (thr_high_mv_cm100 gt 51) * (thr_high_mv_cm100 lt 399)
+let valid = valid * (thr_high_mv_cm105 gt 51) * (thr_high_mv_cm105 lt 399)
 let valid = valid * (thr_low_mv_cm085 lt -51) * (thr_low_mv_cm085 gt -399)
 let valid = valid * (thr_low_mv_cm095 lt -51) * (thr_low_mv_cm095 gt -399)
+let valid = valid * (thr_low_mv_cm100 lt -51) * (thr_low_mv_cm100 gt -399)
+let valid = valid * (thr_low_mv_cm105 lt -51) * (thr_low_mv_cm105 gt -399)
 if valid eq 0
   echo "comparator: a threshold lies outside the bisection bracket"
 end
@@ -211,8 +234,12 @@ end
 print valid
 print thr_high_mv_cm085
 print thr_high_mv_cm095
+print thr_high_mv_cm100
+print thr_high_mv_cm105
 print thr_low_mv_cm085
 print thr_low_mv_cm095
+print thr_low_mv_cm100
+print thr_low_mv_cm105
 print tap_diff_mv
 print tdec_ns
 .endc
