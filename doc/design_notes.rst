@@ -161,3 +161,57 @@ named.
    minutes of CPU at tt and ss_cold, and the first sign-off runs stopped at
    the bench's 20-minute limit. The limit of the convert and wake benches is
    now 60 minutes, and the plan's 4-minute target is listed as unmet.
+
+4.4 Slew rate read from clock feedthrough
+   The settle bench printed slew rates of 43, 35 and 59 V/us at tt, ss_cold
+   and ff_hot, while its own 20 to 80% figure gave 7.1, 4.3 and 10.3 V/us.
+   The extractor took the steepest 5% segment of the record, which was a
+   40 mV feedthrough jump with a ring of about 4 ns period in the first 5 ns
+   of phase A. Each level is now timed at its last crossing, and the slewing
+   run grows from an even window of 15% of the step. Tests 6.1 to 6.5 of the
+   settling suite put such a jump and ring ahead of the slew. The bench now
+   reads 7.22, 4.41 and 11.69 V/us on the extracted amplifier.
+
+4.5 An offset that looked systematic
+   All four mismatch samples of the convert bench read their codes 2.5 to
+   3.5 LSB low at tt and ss_cold, with nominal devices exact. The review
+   benches amp_offset, kit_mismatch and residue separated the cause. The
+   MDAC's top plates are reset to VCMI, so the amplifier's input offset is
+   not stored and reaches the residue doubled by the stage gain of two. Over
+   40 seeds the offset of the amplifier alone has a mean of +0.34 mV (standard
+   error 0.52 mV) and a spread of 3.3 mV, and seeds 1 to 6 happen all to be
+   negative. The kit's mismatch draws have zero mean. The circuit is
+   unchanged, and the spread is given in the README.
+
+4.6 Seeds that differ between benches
+   One seed draws different values in two benches whose netlists differ,
+   so the offset that amp_offset prints for a seed is not the offset of the
+   convert bench's sample of that seed. Per-seed comparisons were made only
+   within one bench, and residue runs the whole macro for that reason.
+
+5 Layout
+========
+
+5.1 Width of one finger
+   The kit's device generators take w as the width of one finger, while the
+   schematic symbols give a device's total width. The rows of the layout
+   script give the finger width, and LVS compares totals.
+
+5.2 Devices split for interdigitation
+   M3 and M4 (16 um, four fingers, in the schematic) are each drawn as two
+   units of two fingers, so that the pair interleaves. The kit picks a model
+   bin by width, so each unit was kept in the bin of the schematic device.
+
+5.3 Off-grid origins
+   Instance origins computed from half widths fell between points of the
+   5 nm grid and gave off-grid errors. Every rectangle and placement is
+   snapped to 5 nm.
+
+5.4 Minimum area of M3 pads
+   The M3 landing pads of the via stacks are smaller than the M3 minimum
+   area. Each pad is drawn 0.66 um long in y.
+
+5.5 MIM arrays against one capacitor
+   Each Cc is a 2 x 2 array of 13.5 um squares and the schematic holds one
+   capacitor of the same total area. Netgen merges the parallel units, and
+   the match compares their summed area.
