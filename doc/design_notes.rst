@@ -177,11 +177,13 @@ named.
    3.5 LSB low at tt and ss_cold, with nominal devices exact. The review
    benches amp_offset, kit_mismatch and residue separated the cause. The
    MDAC's top plates are reset to VCMI, so the amplifier's input offset is
-   not stored and reaches the residue doubled by the stage gain of two. Over
-   40 seeds the offset of the amplifier alone has a mean of +0.34 mV (standard
-   error 0.52 mV) and a spread of 3.3 mV, and seeds 1 to 6 happen all to be
-   negative. The kit's mismatch draws have zero mean. The circuit is
-   unchanged, and the spread is given in the README.
+   not stored, and it enters every cycle's residue, about twice its value
+   at the converter's input. Over 40 seeds at tt the offset of the amplifier
+   alone has a mean of -0.43 mV (standard error 0.49 mV) and a spread of
+   3.13 mV on the schematic, and -0.35 mV (0.53 mV) and 3.36 mV as
+   extracted. The kit's mismatch draws have zero mean, so four samples of one
+   sign are chance. The circuit is unchanged, and the spread is given in the
+   README.
 
 4.6 Seeds that differ between benches
    One seed draws different values in two benches whose netlists differ,

@@ -50,7 +50,7 @@ in the following table. A run that has not been made yet says so.
      - Every switch passing 0.5 to 1.3 V is an lvt transmission gate, and
        the switches at VCMI are plain NMOS.
      - Run switch (on-resistance over 0.4 to 1.4 V at ss_cold), see
-       section 4.
+       section 5.
    * - 4
      - With the input common mode 0.1 V from the taps, the gm ratio of the
        two StrongARM pairs moves the threshold out of the redundancy range.
@@ -60,7 +60,7 @@ in the following table. A run that has not been made yet says so.
        below the planned 0.25 V of overdrive at ss_cold, so the thresholds
        themselves are checked instead.
      - Run comparator (both thresholds at 0.85 V and 0.95 V common mode at
-       ss_cold), see section 4.
+       ss_cold), see section 5.
    * - 5
      - Power-down at ff_hot: a leakage budget from 100 C Liberty and too
        few cells.
@@ -97,7 +97,7 @@ in the following table. A run that has not been made yet says so.
      - medium
      - One ss_cold convert run at most 4 minutes, timed and recorded.
      - Not met: one ss_cold convert run takes 19 to 20 minutes of CPU
-       (section 4), and it is listed as pending.
+       (section 5), and it is listed as pending.
 
 2 Second review
 ===============
@@ -187,7 +187,100 @@ worked through and held. The findings are given in the following table.
        release inside the first delay stage, is 20.03 us after release.
      - Bench wake at every corner.
 
-4 Runs
+4 Review of the first cut
+=========================
+
+The first cut met every binding row on the schematic. Its review found the
+items of the following table, which were mended before the amplifier was
+drawn. Each is given with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Finding
+     - Fix
+     - Covering run and its result now
+   * - 1
+     - A convert run took 19 to 20 CPU-minutes at tt and ss_cold, because
+       the whole-circuit decks set a charge tolerance of 0.1 fC against
+       comparator latches that flipped in mid-period.
+     - Not mended yet (section 5).
+     - ``signoff run signoff/cyclic_adc.toml``, CPU times of the run
+       folders (section 5).
+   * - 2
+     - The blocks were run only at the sign-off corners, not at the
+       crossings that the specification's ranges allow.
+     - ``make crossings`` runs each block's shortest bench at eight crossed
+       corners.
+     - Tables of the crossings document.
+   * - 3
+     - The amplifier's output common mode ends up to 64 mV from VCM in phase
+       A, where the comparators were checked only at VCM +/- 50 mV.
+     - The comparator bench bisects both thresholds also at 1.00 and 1.05 V
+       common mode.
+     - ``signoff sim signoff/cyclic_adc.toml comparator --corner C``: at
+       1.05 V the thresholds are +/-187.8 mV at tt, +/-175.6 mV at ss_cold
+       and +/-188.7 mV at ff_hot, inside the redundancy of +/-200 mV.
+   * - 4
+     - Every mismatch sample read its codes 2 to 3 LSB low, which looked
+       systematic.
+     - None needed. The amplifier's offset is random with zero mean, and it
+       reaches the converter's input about doubled (design notes, 4.5).
+     - ``signoff sim signoff/cyclic_adc.toml amp_offset --corner tt
+       --samples 40 --schematic``: mean -0.43 mV, standard error 0.49 mV,
+       spread 3.13 mV; without ``--schematic`` (extracted) -0.35 mV, 0.53 mV
+       and 3.36 mV. Bench kit_mismatch: the kit's draws have zero mean.
+   * - 5
+     - The schematics of ota, cmfb, amp and capset were typed out by Python
+       and Tcl scripts.
+     - The committed .sch files are the sources, each size's reason in a
+       text beside its device, and the scripts are removed. The Cc fault's
+       patch is aimed at ota.sch and the layout script.
+     - ``make netlists``; the fault run of item 10.
+   * - 6
+     - Decks named the kit by absolute paths, and loop_schematic kept the kit
+       fragment in its deck, so stability_schematic at ss_cold and ff_hot
+       would be judged on tt devices.
+     - make writes the kit fragments into build/kit from PDK_ROOT, and
+       loop_schematic drops them as it drops .lib lines.
+     - Tests deck-1 to deck-7 of the tcltest suite (``make unit``).
+   * - 7
+     - convert.sp and wake.sp carried the same code-reading control loop.
+     - Not mended yet.
+     - None yet.
+   * - 8
+     - The settle bench read its slew rate from a 40 mV feedthrough jump,
+       43 V/us at tt against 7.1 V/us of the real slew.
+     - Each level is timed at its last crossing, and the slewing run grows
+       from an even window of 15% of the step (design notes, 4.4).
+     - Tests 6.1 to 6.5 of the settling suite. The bench reads 7.66, 4.60 and
+       12.35 V/us on the schematic at tt, ss_cold and ff_hot.
+   * - 9
+     - The common-mode loop bench built its own copy of ota and cmfb, so it
+       would never see the layout.
+     - The CMFB sense inputs are pins of amp (SENP, SENN), which the MDAC
+       joins to the outputs, and the loop bench breaks both loops on the
+       amplifier itself.
+     - ``signoff sim signoff/cyclic_adc.toml loop --corner C`` on the
+       extracted amplifier (README, section 1).
+   * - 10
+     - Once amp is simulated as extracted, a patch to the schematic alone no
+       longer changes stability_cm, so the Cc fault would pass.
+     - The fault sets both compensation capacitors to a fifth of their area
+       in the schematic and in the layout script, and its build remakes
+       netlists and layout.
+     - The fault run of ``signoff run signoff/cyclic_adc.toml`` fails
+       stability_cm.
+   * - 11
+     - The drawn cell had no planted layout fault.
+     - A patch to the layout script leaves out the li-to-M1 contact under
+       the tie of each guard ring, so the taps no longer reach their body
+       nets.
+     - The fault run of ``signoff run signoff/amp.toml`` fails LVS.
+
+5 Runs
 ======
 
 Runs that the review asked for and that no bench of the sign-off holds are
@@ -212,10 +305,12 @@ listed in the following table with the command that made each.
      - capacitor-set gate (n 4/0.15, p 8/0.35) at most 3.3 kOhm; comparator
        multiplexer gate (1/0.15, 1/0.35) at most 27.3 kOhm, which loads only
        the comparator input
-   * - Comparator thresholds at VCM +/- 50 mV at ss_cold (finding 4)
+   * - Comparator thresholds at VCM +/- 50 mV and at the amplifier's output
+       common mode, at ss_cold (finding 4 of section 1, item 3 of section 4)
      - ``signoff sim signoff/cyclic_adc.toml comparator --corner ss_cold``
-     - high +217.9 mV and +187.0 mV, low -217.9 mV and -187.0 mV at 0.85 V
-       and 0.95 V common mode; 5.0 ns decision at 1 mV
+     - high +217.9, +187.0, +179.8 and +175.6 mV at 0.85, 0.95, 1.00 and
+       1.05 V common mode, low the same with the opposite sign; 5.0 ns
+       decision at 1 mV
    * - Power-down current at ff_hot (finding 5)
      - ``signoff sim signoff/cyclic_adc.toml pd --corner ff_hot``
      - 0.094 uA for the analog blocks, the phase generator and the kit
