@@ -6,8 +6,9 @@
 set -euo pipefail
 
 # Debian packages for the tools that a stock machine may lack. ngspice,
-# xschem, Icarus Verilog and signoff come with the machine image in
-# /usr/local; Debian's packages stand in for the first three where absent.
+# xschem, Icarus Verilog, Magic, netgen and signoff come with the machine
+# image in /usr/local; Debian's packages stand in for all but signoff where
+# absent.
 packages=()
 need() {
     local tool=$1 package=$2
@@ -22,6 +23,8 @@ need iverilog iverilog
 need ngspice  ngspice
 need xschem   xschem
 need rsync    rsync
+need magic    magic
+need netgen   netgen-lvs
 
 if ! echo 'package require math::fourier' | tclsh >/dev/null 2>&1; then
     packages+=(tcllib)
