@@ -99,8 +99,11 @@ The repository is organised as shown in the following table.
 | xschem/ | leaf cells as xschem schematics, each size's reason in a text beside its device |
 | spice/ | hand-written levels above the leaves: mdac, subadc, adc_core, and the d_cosim wrapper of the sequencer |
 | rtl/ | sequencer in SystemVerilog |
+| layout/ | Magic Tcl script that draws the amplifier (amp = ota + cmfb) |
 | benches/ | ngspice decks and the loop command bench |
 | tcl/ | measurement package `adcmeas` (raw-file reader, settling, endpoint fit) and bench post scripts |
 | tests/ | tcltest suite, its cases and the planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | configuration of the crossed corners, run by `make crossings` outside CI |
+| scripts/ | set-up of the tools and the writer of the crossings tables |
+| doc/ | design review, design notes, crossed corners and the layout picture with its generator |
