@@ -277,8 +277,8 @@ proc mim {name w n nets x y s} {
 # ------------------------------------------------------------------------------
 
 # Tap diffusion, contacts and li around the centre line x1 y1 x2 y2. The
-# contacts stop short of the corners, as in the kit's own rings, and the tie
-# to M3 sits on the top left corner.
+# contacts stop short of the corners, as in the kit's own rings, and the ties
+# to M3 sit on both top corners.
 proc ring {tap x1 y1 x2 y2} {
     set contact [dict get {psd psc nsd nsc} $tap]
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2  $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
@@ -290,8 +290,10 @@ proc ring {tap x1 y1 x2 y2} {
             rect $contact [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
         }
     }
-    square viali $x1 $y2 0.085
-    m1_to_m3 $x1 $y2
+    foreach x [list $x1 $x2] {
+        square viali $x $y2 0.085
+        m1_to_m3 $x $y2
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -307,6 +309,68 @@ proc mirrored {nets} {
         lappend out [expr {[info exists side($net)] ? $side($net) : $net}]
     }
     return $out
+}
+
+# The two nets of a pair must see the same neighbours, or the inputs take
+# unequal charge from the clocks. A pair whose nets are mirror images and
+# keep to their own half shares one track, the inputs lowest under a VSS
+# track. Pairs that cross the axis nest around it in mirrored order, the
+# inputs innermost. Shared nets lie between the two kinds.
+proc channel_groups {stubs} {
+    global side halves
+    set order {}
+    set xs [dict create]
+    foreach {net sx -} $stubs {
+        if {$net ni $order} {
+            lappend order $net
+        }
+        dict lappend xs $net $sx
+    }
+    set lone {}
+    set crossing {}
+    set shared {}
+    foreach net $order {
+        if {![info exists side($net)] || ![dict exists $xs $side($net)]} {
+            lappend shared [list $net]
+            continue
+        }
+        set index [lsearch $halves $net]
+        if {$index % 2} {
+            continue
+        }
+        set left  [lsort -real [dict get $xs $net]]
+        set right [lsort -real [lmap x [dict get $xs $side($net)] {expr {-$x}}]]
+        set mirrored [expr {[llength $left] == [llength $right]}]
+        foreach a $left b $right {
+            if {$mirrored && abs($a - $b) > 0.02} {
+                set mirrored 0
+            }
+        }
+        if {$mirrored && [lindex $left end] < -0.5} {
+            lappend lone [list $index $net $side($net)]
+        } else {
+            lappend crossing [list $index $net $side($net)]
+        }
+    }
+    set groups {}
+    foreach pair [lsort -integer -index 0 $lone] {
+        lappend groups [lrange $pair 1 2]
+        if {[lindex $pair 1] eq "INP" && {VSS} in $shared} {
+            lappend groups {VSS}
+        }
+    }
+    foreach group $shared {
+        if {$group ni $groups} {
+            lappend groups $group
+        }
+    }
+    set inner {}
+    foreach pair [lsort -integer -index 0 -decreasing $crossing] {
+        lassign $pair - left right
+        lappend groups [list $left]
+        set inner [linsert $inner 0 [list $right]]
+    }
+    return [concat $groups $inner]
 }
 
 proc row_units {kind entries} {
@@ -349,7 +413,7 @@ proc frame {kind unit} {
 }
 
 proc lay_row {spec y} {
-    global tracks count
+    global tracks channels count
     set kind [lindex $spec 0]
     if {$kind eq "cap"} {
         set body ""
@@ -400,26 +464,23 @@ proc lay_row {spec y} {
         set ry1 [snapped [expr {$base - 0.585}]]
         set ry2 [snapped [expr {$top + 0.585}]]
         ring [expr {$kind eq "p" ? "nsd" : "psd"}] $x1 $ry1 $x2 $ry2
-        lappend stubs $body $x1 $ry2
+        lappend stubs $body $x1 $ry2 $body $x2 $ry2
         if {$kind eq "p"} {
             rect nwell [expr {$x1 - 0.385}] [expr {$ry1 - 0.385}] [expr {$x2 + 0.385}] [expr {$ry2 + 0.385}]
         }
         set ceiling [expr {$ry2 + 0.985}]
     }
 
-    # one channel track per net, in order of first use
-    set order {}
-    foreach {net - -} $stubs {
-        if {$net ni $order} {
-            lappend order $net
-        }
-    }
+    # channel tracks
     set track_y [dict create]
     set ty [expr {$ceiling + 0.19}]
-    foreach net $order {
-        dict set track_y $net $ty
+    foreach group [channel_groups $stubs] {
+        foreach net $group {
+            dict set track_y $net $ty
+        }
         set ty [expr {$ty + 0.6}]
     }
+    lappend channels [list [expr {$ceiling + 0.19}] [expr {$ty - 0.6}]]
     set next_row [expr {$ty + 0.2}]
     foreach {net sx sy} $stubs {
         set ty [dict get $track_y $net]
@@ -440,6 +501,7 @@ proc lay_row {spec y} {
 # ------------------------------------------------------------------------------
 
 set tracks {}
+set channels {}
 set y 0.0
 set x_min 0.0
 set x_max 0.0
@@ -456,42 +518,73 @@ foreach item $tracks {
     dict lappend spans $net $ty $sx
 }
 
-# spines, one side for each half and the shared nets spread over both
-set left_x  [expr {$x_min - 1.2}]
-set right_x [expr {$x_max + 1.2}]
-set shared 0
-foreach net [lsort [dict keys $spans]] {
-    set levels [lsort -unique -real [lmap {ty sx} [dict get $spans $net] {set ty}]]
-    if {[llength $levels] < 2 && $net ni $ports && $net ne "CMS"} {
-        continue
+# Spines: every shared net on both sides and the nets of a pair at mirrored
+# places. Each spine runs over whole channels, so a track crosses the same
+# spines as its mirror image. The inputs lie innermost beside VSS, and the
+# other pairs outermost, because an output spine near an input would add to
+# Cf on the wrong side.
+set spined {}
+dict for {net points} $spans {
+    set levels [lsort -unique -real [lmap {ty sx} $points {set ty}]]
+    if {[llength $levels] > 1 || $net in $ports || $net eq "CMS"} {
+        lappend spined $net
     }
-    if {[info exists side($net)]} {
-        set right [expr {[lsearch $halves $net] % 2}]
-    } else {
-        set right [expr {[incr shared] % 2}]
+}
+set slots {{INP INN} {VSS VSS}}
+foreach net [lsort $spined] {
+    if {![info exists side($net)] && $net ne "VSS"} {
+        lappend slots [list $net $net]
     }
-    if {$right} {
-        set sx $right_x
-        set right_x [expr {$right_x + 0.8}]
-    } else {
-        set sx $left_x
-        set left_x [expr {$left_x - 0.8}]
+}
+foreach {left right} [lrange $halves 2 end] {
+    if {$left in $spined || $right in $spined} {
+        lappend slots [list $left $right]
     }
-    set y1 [lindex $levels 0]
-    set y2 [expr {max([lindex $levels end], $y1 + 0.3)}]
-    rect metal3 [expr {$sx - 0.19}] [expr {$y1 - 0.19}] [expr {$sx + 0.19}] [expr {$y2 + 0.19}]
-    foreach ty $levels {
-        square via2 $sx $ty 0.14
-        dict lappend spans $net $ty $sx
-    }
-    if {$net in $ports || $net eq "CMS"} {
-        box values [snapped [expr {$sx - 0.19}]]um [snapped [expr {$y2 - 0.19}]]um \
-            [snapped [expr {$sx + 0.19}]]um [snapped [expr {$y2 + 0.19}]]um
-        label $net c metal3
-        if {$net in $ports} {
-            port make [expr {[lsearch $ports $net] + 1}]
+}
+
+proc channel_of {ty} {
+    global channels
+    foreach channel $channels {
+        lassign $channel bottom top
+        if {$ty > $bottom - 0.01 && $ty < $top + 0.01} {
+            return $channel
         }
     }
+    error "no channel holds a track at $ty"
+}
+
+set left_x  [expr {$x_min - 1.2}]
+set right_x [expr {$x_max + 1.2}]
+foreach slot $slots {
+    lassign $slot left right
+    set ends {}
+    set reach [dict create]
+    foreach net [lsort -unique $slot] {
+        set levels [lsort -unique -real [lmap {ty sx} [dict get $spans $net] {set ty}]]
+        dict set reach $net $levels
+        foreach ty $levels {
+            lappend ends {*}[channel_of $ty]
+        }
+    }
+    set y1 [tcl::mathfunc::min {*}$ends]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ends], $y1 + 0.3)}]
+    foreach net [list $left $right] sx [list $left_x $right_x] {
+        rect metal3 [expr {$sx - 0.19}] [expr {$y1 - 0.19}] [expr {$sx + 0.19}] [expr {$y2 + 0.19}]
+        foreach ty [dict get $reach $net] {
+            square via2 $sx $ty 0.14
+            dict lappend spans $net $ty $sx
+        }
+        if {($net in $ports || $net eq "CMS") && !($left eq $right && $sx == $right_x)} {
+            box values [snapped [expr {$sx - 0.19}]]um [snapped [expr {$y2 - 0.19}]]um \
+                [snapped [expr {$sx + 0.19}]]um [snapped [expr {$y2 + 0.19}]]um
+            label $net c metal3
+            if {$net in $ports} {
+                port make [expr {[lsearch $ports $net] + 1}]
+            }
+        }
+    }
+    set left_x  [expr {$left_x - 0.8}]
+    set right_x [expr {$right_x + 0.8}]
 }
 
 # tracks last, each from its leftmost to its rightmost via
