@@ -318,6 +318,8 @@ proc mirrored {nets} {
 # inputs innermost. Shared nets lie between the two kinds.
 proc channel_groups {stubs} {
     global side halves
+
+    # stub positions by net
     set order {}
     set xs [dict create]
     foreach {net sx -} $stubs {
@@ -326,6 +328,8 @@ proc channel_groups {stubs} {
         }
         dict lappend xs $net $sx
     }
+
+    # shared nets, and pairs that keep to their half or cross the axis
     set lone {}
     set crossing {}
     set shared {}
@@ -352,6 +356,8 @@ proc channel_groups {stubs} {
             lappend crossing [list $index $net $side($net)]
         }
     }
+
+    # bottom to top
     set groups {}
     foreach pair [lsort -integer -index 0 $lone] {
         lappend groups [lrange $pair 1 2]
@@ -371,6 +377,18 @@ proc channel_groups {stubs} {
         set inner [linsert $inner 0 [list $right]]
     }
     return [concat $groups $inner]
+}
+
+# the channel that holds a track
+proc channel_of {ty} {
+    global channels
+    foreach channel $channels {
+        lassign $channel bottom top
+        if {$ty > $bottom - 0.01 && $ty < $top + 0.01} {
+            return $channel
+        }
+    }
+    error "no channel holds a track at $ty"
 }
 
 proc row_units {kind entries} {
@@ -518,11 +536,13 @@ foreach item $tracks {
     dict lappend spans $net $ty $sx
 }
 
-# Spines: every shared net on both sides and the nets of a pair at mirrored
-# places. Each spine runs over whole channels, so a track crosses the same
-# spines as its mirror image. The inputs lie innermost beside VSS, and the
-# other pairs outermost, because an output spine near an input would add to
-# Cf on the wrong side.
+# Spines: the nets of a pair at mirrored places and every shared net on both
+# sides. Each spine runs over whole channels, so a track crosses the same
+# spines as its mirror image. The inputs lie innermost with VSS beside them,
+# because an output spine near an input would add to Cf on the wrong side.
+# The other pairs come next, which keeps their tracks short, XN and O1N first.
+
+# nets that need a spine
 set spined {}
 dict for {net points} $spans {
     set levels [lsort -unique -real [lmap {ty sx} $points {set ty}]]
@@ -530,29 +550,21 @@ dict for {net points} $spans {
         lappend spined $net
     }
 }
+
+# slots from the core outwards
 set slots {{INP INN} {VSS VSS}}
+foreach {left right} {XN XP O1N O1P SENN SENP RAN RAP RBN RBP OUTN OUTP} {
+    if {$left in $spined || $right in $spined} {
+        lappend slots [list $left $right]
+    }
+}
 foreach net [lsort $spined] {
     if {![info exists side($net)] && $net ne "VSS"} {
         lappend slots [list $net $net]
     }
 }
-foreach {left right} [lrange $halves 2 end] {
-    if {$left in $spined || $right in $spined} {
-        lappend slots [list $left $right]
-    }
-}
 
-proc channel_of {ty} {
-    global channels
-    foreach channel $channels {
-        lassign $channel bottom top
-        if {$ty > $bottom - 0.01 && $ty < $top + 0.01} {
-            return $channel
-        }
-    }
-    error "no channel holds a track at $ty"
-}
-
+# spines, left and right together
 set left_x  [expr {$x_min - 1.2}]
 set right_x [expr {$x_max + 1.2}]
 foreach slot $slots {
