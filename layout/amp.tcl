@@ -540,7 +540,9 @@ foreach item $tracks {
 # sides. Each spine runs over whole channels, so a track crosses the same
 # spines as its mirror image. The inputs lie innermost with VSS beside them,
 # because an output spine near an input would add to Cf on the wrong side.
-# The other pairs come next, which keeps their tracks short, XN and O1N first.
+# The other pairs come next, which keeps their tracks short. VCM keeps the
+# outputs off RBN and RBP, which join CMS in phase A and would add to the
+# sense capacitors.
 
 # nets that need a spine
 set spined {}
@@ -552,14 +554,15 @@ dict for {net points} $spans {
 }
 
 # slots from the core outwards
-set slots {{INP INN} {VSS VSS}}
-foreach {left right} {XN XP O1N O1P SENN SENP RAN RAP RBN RBP OUTN OUTP} {
+set slots {}
+foreach {left right} {INP INN VSS VSS XN XP O1N O1P VDD VDD SENN SENP OUTN OUTP
+                      VCM VCM RAN RAP RBN RBP} {
     if {$left in $spined || $right in $spined} {
         lappend slots [list $left $right]
     }
 }
 foreach net [lsort $spined] {
-    if {![info exists side($net)] && $net ne "VSS"} {
+    if {![info exists side($net)] && $net ni {VSS VDD VCM}} {
         lappend slots [list $net $net]
     }
 }
