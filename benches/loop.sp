@@ -195,6 +195,16 @@ meas ac cm_low_db find cm_db at=1
 meas ac cm_unity_hz when cm_db=0 fall=1
 meas ac cm_margin find cm_ph when cm_db=0 fall=1
 
+* The unwrapped phase can gain a whole turn below 1 kHz, where the extracted
+* amplifier's differential loop gain has a pole pair, so each margin is the
+* phase at unity gain taken into -180 to 180 degrees.
+if dm_margin > -999
+  let dm_margin = dm_margin - 360*floor((dm_margin + 180)/360)
+end
+if cm_margin > -999
+  let cm_margin = cm_margin - 360*floor((cm_margin + 180)/360)
+end
+
 * figures only from a sound operating point and complete measures
 if abs(op1.out_cm - vcm_level) > 0.1 | abs(op1.cm_out_cm - vcm_level) > 0.1
   echo "error: output common mode more than 0.1 V from VCM"

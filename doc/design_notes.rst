@@ -191,6 +191,18 @@ named.
    convert bench's sample of that seed. Per-seed comparisons were made only
    within one bench, and residue runs the whole macro for that reason.
 
+4.7 Phase margin of 448 degrees
+   On the symmetrically routed layout the loop bench printed a
+   differential phase margin of 448 degrees at every corner, which the
+   row passed. The bench read the margin from the unwrapped phase, and
+   below 10 kHz the differential loop gain turns through a whole extra
+   turn, where the old layout showed a peaked pole pair instead. That part
+   of the curve is set by the bench's 1 GOhm DC helpers on the floating
+   top plates and sense node: at 100 GOhm it moves, while everything above
+   30 kHz stays the same. The bench now takes each margin at unity gain
+   into -180 to 180 degrees, 88.4 degrees at tt
+   (``signoff sim signoff/cyclic_adc.toml loop --corner tt``).
+
 5 Layout
 ========
 
@@ -217,3 +229,15 @@ named.
    Each Cc is a 2 x 2 array of 13.5 um squares and the schematic holds one
    capacitor of the same total area. Netgen merges the parallel units, and
    the match compares their summed area.
+
+5.6 Offset from asymmetric routing
+   The first drawn amplifier left a residue of 4.85, 4.23 and 5.59 mV at
+   zero input after one amplify phase at tt, ss_cold and ff_hot, 2.1 to
+   2.8 mV at the input, where the schematic leaves none. Mirrored nets ran
+   on tracks of different lengths and crossed different neighbours, and
+   the outputs took 13 fF to the CMFB refresh nodes on one side. Mirrored
+   pairs now share a channel track or nest around the axis, each shared
+   net has a spine on both sides, and the output spines keep off the
+   refresh nodes. The residue is now -0.09, -0.06 and -0.14 mV
+   (``signoff sim signoff/cyclic_adc.toml zero_step --corner C``, extracted,
+   before and after the routing change).
