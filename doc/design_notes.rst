@@ -234,8 +234,8 @@ named.
    The first drawn amplifier left a residue of 4.85, 4.23 and 5.59 mV at
    zero input after one amplify phase at tt, ss_cold and ff_hot, 2.1 to
    2.8 mV at the input, where the schematic leaves none. Mirrored nets ran
-   on unmirrored tracks, XN and O1N crossed the shared spines with 16 and
-   9 fF more than their partners, and the outputs took 13 fF to RBN and
+   on unmirrored tracks, XN and O1N carried 16 and 9 fF of crossings with
+   the shared spines, and the outputs took 13 fF to RBN and
    RBP, which join CMS in phase A. Mirrored
    pairs now share a channel track or nest around the axis, each shared
    net has a spine on both sides, and the output spines keep off the
