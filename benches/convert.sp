@@ -13,10 +13,9 @@ convert: whole macro, eight held DC inputs
 * Options
 * ------------------------------------------------------------------------------
 
-* The default charge tolerance of 10 fC lets the step control pass over a flip
-* of a comparator latch, whose nodes hold a few fC, so a held decision changed
-* in mid-period. At 0.1 fC every latch node stays under the error check.
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+* The default charge tolerance holds, because every comparator latch node
+* carries 20 fF (design notes, 3.4).
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -40,6 +39,7 @@ convert: whole macro, eight held DC inputs
 .param vin7 = {(980 - 511.5)*lsb}
 .param stop = {first + 8*spacing + 3u}
 
+.csparam period  = {period}
 .csparam first   = {first}
 .csparam spacing = {spacing}
 .csparam stop    = {stop}
@@ -80,7 +80,7 @@ rinn  inns vinn 1k
 * ------------------------------------------------------------------------------
 
 .save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) i(vdd)
-.save v(xcore.outp) v(xcore.outn) v(dh) v(dl)
+.save v(xcore.outp) v(xcore.outn) v(vcm) v(run) v(dh) v(dl)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -88,7 +88,9 @@ rinn  inns vinn 1k
 
 .control
 set num_threads=1
-tran 100n $&stop
+
+* steps of up to 1 us between clock edges
+tran 100n $&stop 0 1u
 
 * supply power over the eight conversions
 let supply = -v(vdd)*i(vdd)
@@ -98,6 +100,9 @@ let power_uw = supply_avg*1e6
 echo "power_uw = $&power_uw"
 
 * codes, read 1 us after each VALID
+let times = first + (vector(8) + 1)*spacing + 1e-6
+.include read_codes.sp
+
 let inputs = vector(8)
 let inputs[0] = vin0
 let inputs[1] = vin1
@@ -109,19 +114,53 @@ let inputs[6] = vin6
 let inputs[7] = vin7
 let k = 0
 while k < 8
-  let at = first + (k + 1)*spacing + 1e-6
-  let code = 0
-  let weight = 512
-  foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-    meas tran level find v($bit) at=$&at
-    let code = code + weight*(level gt 0.9)
-    let weight = weight/2
-  end
+  let code = codes[k]
   echo "code$&k = $&code"
   let volts = inputs[k]
   echo "vin$&k = $&volts"
   let k = k + 1
 end
+
+* Output common mode over VCM late in the amplify phase, 2 ns before each
+* CLK rise of a period with RUN high
+let half = 0.5*v(vdd)[0]
+let cm_count = 0
+let cm_sum = 0
+let cm_low_mv = 1e6
+let cm_high_mv = -1e6
+let n = 0
+let at = 0.5e-6 - 2e-9
+while at lt until
+  if at gt first
+    meas tran running find v(run) at=$&at
+    if running gt half
+      meas tran outp   find v(xcore.outp) at=$&at
+      meas tran outn   find v(xcore.outn) at=$&at
+      meas tran common find v(vcm) at=$&at
+      let cm_mv = 1e3*((outp + outn)/2 - common)
+      let cm_sum = cm_sum + cm_mv
+      let cm_count = cm_count + 1
+      if cm_mv lt cm_low_mv
+        let cm_low_mv = cm_mv
+      end
+      if cm_mv gt cm_high_mv
+        let cm_high_mv = cm_mv
+      end
+    end
+  end
+  let n = n + 1
+  let at = 0.5e-6 + n*period - 2e-9
+end
+if cm_count eq 0
+  echo "convert: no amplify phase with RUN high"
+  quit 1
+end
+let cm_mean_mv = cm_sum/cm_count
+echo "cm_mean_mv = $&cm_mean_mv"
+echo "cm_low_mv = $&cm_low_mv"
+echo "cm_high_mv = $&cm_high_mv"
+
+rusage time
 .endc
 
 .end

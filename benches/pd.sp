@@ -13,10 +13,9 @@ pd: whole macro held in power-down with the clock running
 * Options
 * ------------------------------------------------------------------------------
 
-* The default charge tolerance of 10 fC lets the step control pass over a flip
-* of a comparator latch, whose nodes hold a few fC, so a held decision changed
-* in mid-period. At 0.1 fC every latch node stays under the error check.
-.option reltol=1e-3 abstol=1e-13 vntol=1e-6 chgtol=1e-16
+* The default charge tolerance holds, because every comparator latch node
+* carries 20 fF (design notes, 3.4).
+.option reltol=1e-3 abstol=1e-13 vntol=1e-6
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -52,10 +51,11 @@ rinn  inns vinn 1k
 * failed operating point would silently fall back to a transient one.
 .control
 set num_threads=1
-tran 100n 20.5u
+tran 100n 20.5u 0 1u
 meas tran idd_avg avg i(vdd) from=0.5u to=20.5u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
+rusage time
 .endc
 
 .end

@@ -13,10 +13,9 @@ wake: first conversion after a PD release against a settled one
 * Options
 * ------------------------------------------------------------------------------
 
-* The default charge tolerance of 10 fC lets the step control pass over a flip
-* of a comparator latch, whose nodes hold a few fC, so a held decision changed
-* in mid-period. At 0.1 fC every latch node stays under the error check.
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+* The default charge tolerance holds, because every comparator latch node
+* carries 20 fF (design notes, 3.4).
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -74,7 +73,8 @@ rinn  inns vinn 1k
 
 .control
 set num_threads=1
-tran 100n $&stop
+* steps of up to 1 us between clock edges
+tran 100n $&stop 0 1u
 
 * codes 1 us after the first VALID from each release, and after the third
 * from release B; a missing VALID fails the measure and the run
@@ -85,20 +85,7 @@ let times = vector(3)
 let times[0] = valid_a + 1u
 let times[1] = valid_b + 1u
 let times[2] = valid_ref + 1u
-let codes = vector(3)
-let k = 0
-while k < 3
-  let at = times[k]
-  let code = 0
-  let weight = 512
-  foreach bit d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-    meas tran level find v($bit) at=$&at
-    let code = code + weight*(level gt 0.9)
-    let weight = weight/2
-  end
-  let codes[k] = code
-  let k = k + 1
-end
+.include read_codes.sp
 let code_a = codes[0]
 let code_b = codes[1]
 let code_ref = codes[2]
@@ -130,6 +117,8 @@ if abs(code_b - code_ref) gt error_lsb
   let error_lsb = abs(code_b - code_ref)
 end
 echo "error_lsb = $&error_lsb"
+
+rusage time
 .endc
 
 .end

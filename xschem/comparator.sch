@@ -240,6 +240,22 @@ C {lab_pin.sym} 1700 1030 0 0 {name=l192 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1850 1000 0 0 {name=CXR W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1850 970 0 0 {name=l193 lab=XR}
 C {lab_pin.sym} 1850 1030 0 0 {name=l194 lab=VSS}
+T {COL, COR, CD, CDB: 20 fF on each latch node, so a flip of either latch moves
+more charge than the simulator's default charge tolerance (10 fC) and its step
+control sees it. With a few fF, a time step across a clock edge could settle
+a latch in the wrong state.} 1660 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1000 0 0 {name=COL W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 0 {name=l195 lab=OUTL}
+C {lab_pin.sym} 2000 1030 0 0 {name=l196 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 1000 0 0 {name=COR W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2150 970 0 0 {name=l197 lab=OUTR}
+C {lab_pin.sym} 2150 1030 0 0 {name=l198 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1000 0 0 {name=CD W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2300 970 0 0 {name=l199 lab=D}
+C {lab_pin.sym} 2300 1030 0 0 {name=l200 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2450 1000 0 0 {name=CDB W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2450 970 0 0 {name=l201 lab=DB}
+C {lab_pin.sym} 2450 1030 0 0 {name=l202 lab=VSS}
 C {capa.sym} 2000 400 0 0 {name=Cw7 value=2f lvs_ignore=open}
 C {lab_pin.sym} 2000 370 0 0 {name=l129 lab=TAIL}
 C {lab_pin.sym} 2000 430 0 0 {name=l130 lab=VSS}
