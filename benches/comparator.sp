@@ -104,15 +104,14 @@ CDLB2 dlb2 0 10f
 .control
 set num_threads=1
 
-* Common modes of the two passes, group 1 then group 2. The first pass
-* brackets VCM by 50 mV, the second sits where the amplifier's output common
-* mode ends in the amplify phase, 55 to 105 mV over VCM across the corners.
-set cmlows  = ( 0.85 1.00 )
-set cmhighs = ( 0.95 1.05 )
-set tags    = ( cm085 cm100 )
-set tagh    = ( cm095 cm105 )
+* Common modes of the three passes, group 1 then group 2. The first pass
+* brackets VCM by 50 mV; the other two span the amplifier's output common
+* mode at the end of a phase in the convert bench, 44 to 169 mV over VCM
+* across the corners and mismatch samples.
+set cmlows  = ( 0.85 1.00 1.10 )
+set cmhighs = ( 0.95 1.05 1.15 )
 
-foreach pass 1 2
+foreach pass 1 2 3
   set cml = $cmlows[$pass]
   set cmh = $cmhighs[$pass]
 
@@ -215,6 +214,10 @@ let thr_high_mv_cm100 = $thh1_2
 let thr_high_mv_cm105 = $thh2_2
 let thr_low_mv_cm100  = $thl1_2
 let thr_low_mv_cm105  = $thl2_2
+let thr_high_mv_cm110 = $thh1_3
+let thr_high_mv_cm115 = $thh2_3
+let thr_low_mv_cm110  = $thl1_3
+let thr_low_mv_cm115  = $thl2_3
 let tap_diff_mv = $tapdiff
 let tdec_ns = $tdec
 
@@ -227,6 +230,10 @@ let valid = valid * (thr_low_mv_cm085 lt -51) * (thr_low_mv_cm085 gt -399)
 let valid = valid * (thr_low_mv_cm095 lt -51) * (thr_low_mv_cm095 gt -399)
 let valid = valid * (thr_low_mv_cm100 lt -51) * (thr_low_mv_cm100 gt -399)
 let valid = valid * (thr_low_mv_cm105 lt -51) * (thr_low_mv_cm105 gt -399)
+let valid = valid * (thr_high_mv_cm110 gt 51) * (thr_high_mv_cm110 lt 399)
+let valid = valid * (thr_high_mv_cm115 gt 51) * (thr_high_mv_cm115 lt 399)
+let valid = valid * (thr_low_mv_cm110 lt -51) * (thr_low_mv_cm110 gt -399)
+let valid = valid * (thr_low_mv_cm115 lt -51) * (thr_low_mv_cm115 gt -399)
 if valid eq 0
   echo "comparator: a threshold lies outside the bisection bracket"
 end
@@ -240,6 +247,10 @@ print thr_low_mv_cm085
 print thr_low_mv_cm095
 print thr_low_mv_cm100
 print thr_low_mv_cm105
+print thr_high_mv_cm110
+print thr_high_mv_cm115
+print thr_low_mv_cm110
+print thr_low_mv_cm115
 print tap_diff_mv
 print tdec_ns
 .endc

@@ -28,8 +28,9 @@ set tables {
                {pm_deg "differential (deg)" ugf_mhz "unity gain (MHz)" cm_pm_deg "common mode (deg)"}
     comparator "Comparator thresholds and decision time"
                {thr_high_mv_cm085 "high at 0.85 V (mV)" thr_high_mv_cm095 "high at 0.95 V (mV)"
-                thr_high_mv_cm105 "high at 1.05 V (mV)" thr_low_mv_cm085 "low at 0.85 V (mV)"
-                thr_low_mv_cm105 "low at 1.05 V (mV)" tdec_ns "decision (ns)"}
+                thr_high_mv_cm105 "high at 1.05 V (mV)" thr_high_mv_cm115 "high at 1.15 V (mV)"
+                thr_low_mv_cm085 "low at 0.85 V (mV)" thr_low_mv_cm115 "low at 1.15 V (mV)"
+                tdec_ns "decision (ns)"}
     switch     "Switch on-resistance over 0.4 to 1.4 V"
                {ron_max_kohm "multiplexer (kOhm)" ron_max_set_kohm "capacitor set (kOhm)"}
     startup    "Bias start-up"
