@@ -130,16 +130,41 @@ named.
    mismatch samples up to 172 LSB. Each comparator latch had decided
    correctly and then, tens of nanoseconds later with its inputs unchanged,
    changed state within one time step, always while a slow RC edge of the
-   phase generator crossed its inverter. The latch nodes hold a few fC, and
-   ngspice's default charge tolerance of 10 fC let the truncation-error check
-   pass over the jump. On one flip, a stricter relative tolerance (1e-4), a
-   0.5 ns step limit, gmin of 1e-10 and a charge tolerance of 0.1 fC each
-   removed it, and device bypass off did not. Over a whole conversion, Gear
-   integration and a 1 TOhm shunt on every node still left flips, and a charge
-   tolerance of 1 fC or 3 fC left one each, while 0.1 fC left none. The
-   whole-circuit decks now set chgtol=1e-16, which doubles their run time. A
-   gated latch input and a shorter strobe were tried first on the theory of a
-   precharge glitch, did not help, and were taken out again.
+   phase generator crossed its inverter. On one flip, a stricter relative
+   tolerance (1e-4), a 0.5 ns step limit, gmin of 1e-10 and a charge
+   tolerance of 0.1 fC each removed it, and device bypass off did not. A
+   gated latch input and a shorter strobe, tried on the theory of a
+   precharge glitch, did not help and were taken out again. The decks then
+   set chgtol=1e-16, which took a convert run to 19 to 20 CPU-minutes.
+
+   The flip bench holds the comparator pair through the first strobe after
+   a PD release. At the default charge tolerance it showed two flips at
+   ss_cold in 283 time points and none at tt; with a 10 ps step limit it
+   showed none at ss_cold in 70,020 points
+   (``signoff sim signoff/cyclic_adc.toml flip --corner ss_cold``, and the
+   same with ``--at tmax=10p``). The flip is numerical: the latch's output
+   and regeneration nodes held a few fF, so the charge that they move in a
+   whole flip stayed under the default tolerance of 10 fC, and the
+   truncation-error check never shortened the step across it. Each of OUTL,
+   OUTR, D and DB now carries a 20 fF MIM capacitor, which lifts that charge
+   above the tolerance. The flip bench then shows none at ss_cold (290
+   points) and none at tt (287), and the whole-circuit decks run at the
+   default tolerance. The decision time grows from 2.60 to 4.07 ns at tt,
+   5.02 to 7.75 ns at ss_cold and 1.41 to 2.29 ns at ff_hot
+   (``signoff sim signoff/cyclic_adc.toml comparator --corner C``), far
+   inside the strobe. The RC delays of the phase generator were kept: with
+   the latch loaded, their slow edges no longer flip a decision.
+
+3.5 Decisions lost to a loose truncation tolerance
+   With the latch capacitors in, a convert deck that also set ngspice's
+   ``xtrtol=2`` with a 1 us step limit ran a tt conversion in about 5
+   CPU-minutes, but nominal codes of 304 and 704 came out where the eight
+   inputs sit at code centres, and the samples lay hundreds of LSB off;
+   with a 100 ns step limit it ran in 199 s and still read 332 and 959.
+   Steps that the looser check allowed let a strobe read a residue that
+   had not been computed closely enough. The decks leave the truncation
+   tolerance at its default, keep the 1 us step limit, and read the eight
+   codes exactly at tt and ss_cold.
 
 4 Verification
 ==============
@@ -169,8 +194,10 @@ named.
    40 mV feedthrough jump with a ring of about 4 ns period in the first 5 ns
    of phase A. Each level is now timed at its last crossing, and the slewing
    run grows from an even window of 15% of the step. Tests 6.1 to 6.5 of the
-   settling suite put such a jump and ring ahead of the slew. The bench now
-   reads 7.22, 4.41 and 11.69 V/us on the extracted amplifier.
+   settling suite put such a jump and ring ahead of the slew. On the
+   symmetrically routed extracted amplifier the bench reads 6.25, 3.76 and
+   10.64 V/us, against 6.22, 3.77 and 9.71 V/us from 20 to 80% of the step
+   (``signoff run signoff/amp.toml``).
 
 4.5 An offset that looked systematic
    All four mismatch samples of the convert bench read their codes 2.5 to
@@ -183,7 +210,11 @@ named.
    3.13 mV on the schematic, and -0.35 mV (0.53 mV) and 3.36 mV as
    extracted. The kit's mismatch draws have zero mean, so four samples of one
    sign are chance. The circuit is unchanged, and the spread is given in the
-   README.
+   README. Once the latch capacitors of note 3.4 and the layout of note 5.6
+   were in, the same four seeds drew other values (note 4.6), and the
+   samples read offsets of -5.5, +1.5, +10 and -7.5 LSB at both tt and
+   ss_cold (``signoff sim signoff/cyclic_adc.toml convert --corner tt``),
+   of both signs as random offsets are.
 
 4.6 Seeds that differ between benches
    One seed draws different values in two benches whose netlists differ,

@@ -206,9 +206,12 @@ drawn. Each is given with the run that covers it.
      - A convert run took 19 to 20 CPU-minutes at tt and ss_cold, because
        the whole-circuit decks set a charge tolerance of 0.1 fC against
        comparator latches that flipped in mid-period.
-     - Not mended yet (section 5).
-     - ``signoff run signoff/cyclic_adc.toml``, CPU times of the run
-       folders (section 5).
+     - Each latch node carries 20 fF, so a flip moves more charge than the
+       default tolerance, and the decks run at ngspice's default tolerances
+       (design notes, 3.4 and 3.5).
+     - Bench flip at ss_cold: two flips at the old latch, none with the
+       capacitors. ``signoff run signoff/cyclic_adc.toml``: CPU times of
+       the run folders (section 5, README section 1).
    * - 2
      - The blocks were run only at the sign-off corners, not at the
        crossings that the specification's ranges allow.
@@ -248,15 +251,19 @@ drawn. Each is given with the run that covers it.
      - Tests deck-1 to deck-7 of the tcltest suite (``make unit``).
    * - 7
      - convert.sp and wake.sp carried the same code-reading control loop.
-     - Not mended yet.
-     - None yet.
+     - One fragment, benches/read_codes.sp, reads the codes for both decks.
+     - ``signoff sim signoff/cyclic_adc.toml convert --corner tt``: codes
+       40, 170, 300, 430, 560, 690, 820 and 980 as before; bench wake at tt
+       and ss_cold: error 0 LSB.
    * - 8
      - The settle bench read its slew rate from a 40 mV feedthrough jump,
        43 V/us at tt against 7.1 V/us of the real slew.
      - Each level is timed at its last crossing, and the slewing run grows
        from an even window of 15% of the step (design notes, 4.4).
      - Tests 6.1 to 6.5 of the settling suite. The bench reads 7.66, 4.60 and
-       12.35 V/us on the schematic at tt, ss_cold and ff_hot.
+       12.35 V/us on the schematic at tt, ss_cold and ff_hot, and 6.25, 3.76
+       and 10.64 V/us on the extracted amplifier (``signoff run
+       signoff/amp.toml``).
    * - 9
      - The common-mode loop bench built its own copy of ota and cmfb, so it
        would never see the layout.
@@ -279,6 +286,22 @@ drawn. Each is given with the run that covers it.
        the tie of each guard ring, so the taps no longer reach their body
        nets.
      - The fault run of ``signoff run signoff/amp.toml`` fails LVS.
+   * - 12
+     - The first drawn amplifier left a residue of 4.85, 4.23 and 5.59 mV at
+       zero input at tt, ss_cold and ff_hot, where the schematic left none:
+       its mirrored nets were routed unlike each other.
+     - The mirrored nets are routed symmetrically, and the spines kept off
+       the CMFB refresh nodes (design notes, 5.6).
+     - ``signoff sim signoff/cyclic_adc.toml zero_step --corner C`` on the
+       extracted amplifier: -0.094, -0.055 and -0.145 mV.
+   * - 13
+     - On the symmetrically routed layout the loop bench printed a
+       differential phase margin of 448 degrees, which the row passed.
+     - The bench takes each margin at unity gain into -180 to 180 degrees
+       (design notes, 4.7).
+     - ``signoff sim signoff/cyclic_adc.toml loop --corner C``: 88.4, 88.0
+       and 87.9 degrees at tt, ss_cold and ff_hot on the extracted
+       amplifier.
 
 5 Runs
 ======
