@@ -68,25 +68,32 @@ sign-off configuration, and none of them runs in CI.
 2 Run
 =====
 
-The figures below come from one run of the schematic netlists with the
-command
+The figures below come from one run with the command
 
 ::
 
-   make crossings CROSSING_JOBS=2
+   make crossings CROSSING_JOBS=4
 
 which calls ``signoff sim crossings/cyclic_adc.toml settle loop gain
 comparator switch startup pd`` at the eight crossings. The run was made at
-the commit that added this file, before the amplifier was drawn. The tables
-were written by ``scripts/crossings_tables.tcl`` from the run's log.
+commit 7218c4c, where the settle, gain and loop benches simulate the
+amplifier as extracted from its layout (capacitance only), the comparator
+latches carry their 20 fF node capacitors, and the comparator bench bisects
+both thresholds at six common modes from 0.85 to 1.15 V. The tables were
+written by ``scripts/crossings_tables.tcl`` from the run's log; the low
+thresholds are the high ones with the opposite sign to within 0.03 mV, so
+two of them stand for all.
 
 Every block works at every crossing, and every row that these benches serve
 is met with margin. The smallest margins are the common-mode phase margin
-(67.2 degrees against 60, at ss_cold_rc_low, where low capacitors raise the
-unity-gain frequency) and the settling time (0.374 us against 1.2 us, at
-ff_hot_rc_high). The multiplexer gate of the comparator reaches 27 kOhm at
-ss and -40 C, where it drives only the input pair's gates. No block was
-mended and no row was added for a crossing.
+(70.1 degrees against 60, at ss_cold_rc_low, where low capacitors raise the
+unity-gain frequency) and the settling time (0.409 us against 1.2 us, at
+ff_hot_rc_high). The comparator thresholds stay between 167.9 and 222.4 mV
+from 0.85 to 1.15 V common mode, inside the redundancy of +/-200 mV about
+the ideal 200 mV, and the slowest decision is 6.45 ns at ss_cold_rc_typ. The
+multiplexer gate of the comparator reaches 27 kOhm at ss and -40 C, where it
+drives only the input pair's gates. No block was mended and no row was added
+for a crossing.
 
 3 Figures
 =========
@@ -100,29 +107,29 @@ Settling to 0.8 mV after a 0.8 V step
      - time (us)
      - slew 20 to 80% (V/us)
    * - ss_cold_rc_typ
-     - 0.3117
-     - 5.691
+     - 0.3227
+     - 4.936
    * - ff_hot_1v62
-     - 0.3091
-     - 7.199
+     - 0.3372
+     - 6.869
    * - ss_hot_1v62
-     - 0.2826
-     - 7.89
+     - 0.3068
+     - 7.364
    * - ff_cold_1v98
-     - 0.3059
-     - 6.055
+     - 0.3261
+     - 5.364
    * - sf_typ
-     - 0.2857
-     - 7.2
+     - 0.307
+     - 6.213
    * - fs_typ
-     - 0.3132
-     - 6.825
+     - 0.3372
+     - 6.293
    * - ss_cold_rc_low
-     - 0.2306
-     - 7.876
+     - 0.2357
+     - 6.796
    * - ff_hot_rc_high
-     - 0.3743
-     - 5.898
+     - 0.4093
+     - 5.617
 
 Open-loop gain
 
@@ -135,36 +142,36 @@ Open-loop gain
      - supply (uA)
    * - ss_cold_rc_typ
      - 111.5
-     - 8.915
-     - 50.72
+     - 8.488
+     - 50.67
    * - ff_hot_1v62
-     - 100.7
-     - 8.207
-     - 73.12
+     - 100.8
+     - 7.789
+     - 73.16
    * - ss_hot_1v62
-     - 102.1
-     - 9.039
-     - 77.52
+     - 102.2
+     - 8.605
+     - 77.47
    * - ff_cold_1v98
-     - 108.5
-     - 8.765
-     - 52.85
+     - 108.4
+     - 8.334
+     - 52.9
    * - sf_typ
      - 108.7
-     - 9.157
-     - 63.02
+     - 8.681
+     - 62.81
    * - fs_typ
      - 108.9
-     - 8.258
-     - 63.16
+     - 7.838
+     - 63.37
    * - ss_cold_rc_low
      - 111.5
-     - 12.07
-     - 63.33
+     - 11.49
+     - 63.28
    * - ff_hot_rc_high
      - 102.6
-     - 6.748
-     - 65.47
+     - 6.387
+     - 65.51
 
 Loop phase margins at the MDAC feedback factor
 
@@ -176,37 +183,37 @@ Loop phase margins at the MDAC feedback factor
      - unity gain (MHz)
      - common mode (deg)
    * - ss_cold_rc_typ
-     - 88.25
-     - 4.124
-     - 69.63
+     - 87.63
+     - 3.749
+     - 71.99
    * - ff_hot_1v62
-     - 88.52
-     - 3.719
-     - 71.55
+     - 88.04
+     - 3.386
+     - 73.69
    * - ss_hot_1v62
-     - 88.08
-     - 4.098
-     - 68.72
+     - 87.55
+     - 3.731
+     - 71.25
    * - ff_cold_1v98
-     - 89.03
-     - 4.044
-     - 73.42
+     - 88.55
+     - 3.683
+     - 75.49
    * - sf_typ
-     - 88.9
-     - 4.21
-     - 71.39
+     - 88.38
+     - 3.823
+     - 73.11
    * - fs_typ
-     - 88.84
-     - 3.767
-     - 72.22
+     - 88.41
+     - 3.438
+     - 75.09
    * - ss_cold_rc_low
-     - 87.84
-     - 5.498
-     - 67.19
+     - 87.13
+     - 4.98
+     - 70.09
    * - ff_hot_rc_high
-     - 88.82
-     - 3.095
-     - 74.1
+     - 88.41
+     - 2.824
+     - 75.67
 
 Comparator thresholds and decision time
 
@@ -216,48 +223,75 @@ Comparator thresholds and decision time
    * - Crossing
      - high at 0.85 V (mV)
      - high at 0.95 V (mV)
+     - high at 1.05 V (mV)
+     - high at 1.15 V (mV)
      - low at 0.85 V (mV)
+     - low at 1.15 V (mV)
      - decision (ns)
    * - ss_cold_rc_typ
-     - 220.1
-     - 185.8
-     - -220.1
-     - 4.242
+     - 219.6
+     - 186.3
+     - 175.1
+     - 170.5
+     - -219.6
+     - -170.5
+     - 6.451
    * - ff_hot_1v62
-     - 208.4
-     - 199.1
-     - -208.4
-     - 1.932
+     - 207
+     - 199.9
+     - 194.8
+     - 192.1
+     - -207
+     - -192.1
+     - 3.168
    * - ss_hot_1v62
-     - 215.2
-     - 194.9
-     - -215.2
-     - 3.093
+     - 213.9
+     - 195.4
+     - 183.2
+     - 178.4
+     - -213.9
+     - -178.4
+     - 4.863
    * - ff_cold_1v98
-     - 205.5
+     - 205.2
      - 196
-     - -205.5
-     - 2.02
+     - 189.9
+     - 186.3
+     - -205.2
+     - -186.3
+     - 3.266
    * - sf_typ
-     - 207.5
-     - 197.1
-     - -207.5
-     - 2.177
+     - 206.7
+     - 197.3
+     - 192.7
+     - 187.6
+     - -206.7
+     - -187.6
+     - 3.614
    * - fs_typ
-     - 212.7
-     - 194.9
-     - -212.7
-     - 3.182
+     - 212.5
+     - 194.6
+     - 182.8
+     - 174.2
+     - -212.5
+     - -174.2
+     - 4.771
    * - ss_cold_rc_low
-     - 223
-     - 184.4
-     - -223.1
-     - 3.555
+     - 222.4
+     - 184.8
+     - 172.8
+     - 167.9
+     - -222.4
+     - -167.9
+     - 5.302
    * - ff_hot_rc_high
-     - 204.5
-     - 196.4
-     - -204.5
-     - 2.04
+     - 204.2
+     - 196.6
+     - 191.3
+     - 187.9
+     - -204.2
+     - -187.9
+     - 3.429
 
 Switch on-resistance over 0.4 to 1.4 V
 
@@ -333,19 +367,19 @@ Power-down supply current
    * - Crossing
      - current (uA)
    * - ss_cold_rc_typ
-     - 0.001528
+     - 0.001548
    * - ff_hot_1v62
-     - 0.05939
+     - 0.05868
    * - ss_hot_1v62
-     - 0.005479
+     - 0.005682
    * - ff_cold_1v98
-     - 0.004703
+     - 0.01099
    * - sf_typ
-     - 0.002546
+     - 0.002544
    * - fs_typ
-     - 0.002778
+     - 0.003163
    * - ss_cold_rc_low
-     - 0.001532
+     - 0.001548
    * - ff_hot_rc_high
-     - 0.09647
+     - 0.09492
 
