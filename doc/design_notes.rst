@@ -182,10 +182,20 @@ named.
    saved and restored.
 
 4.3 Convert runs cut off at 20 minutes
-   With the charge tolerance of note 3.4, a convert run takes 19 to 20
+   With the charge tolerance of note 3.4, a convert run took 19 to 20
    minutes of CPU at tt and ss_cold, and the first sign-off runs stopped at
    the bench's 20-minute limit. The limit of the convert and wake benches is
-   now 60 minutes, and the plan's 4-minute target is listed as unmet.
+   now 60 minutes. With the latch capacitors and the default tolerances, one
+   nominal convert run takes 560 s of analysis at tt and 630 s at ss_cold on
+   the extracted amplifier, and 471 s at tt on the schematic (``signoff sim
+   signoff/cyclic_adc.toml convert --corner C --samples 0``, with and
+   without ``--schematic``, each alone or beside four shorter runs on 8
+   cores). That is half the old time, and still over the issue's 6 minutes
+   at ss_cold after three recorded attempts: ``xtrtol=2`` with a 1 us and
+   with a 100 ns step limit (note 3.5), and the loaded latch at default
+   tolerances. The target stays in signoff/pending. The phase generator's
+   RC delays and a profile of the run are the next steps; neither has been
+   tried yet.
 
 4.4 Slew rate read from clock feedthrough
    The settle bench printed slew rates of 43, 35 and 59 V/us at tt, ss_cold
