@@ -106,7 +106,7 @@ set num_threads=1
 
 * Common modes of the three passes, group 1 then group 2. The first pass
 * brackets VCM by 50 mV; the other two span the amplifier's output common
-* mode at the end of a phase in the convert bench, 44 to 169 mV over VCM
+* mode at the end of a phase in the convert bench, 35 to 200 mV over VCM
 * across the corners and mismatch samples.
 set cmlows  = ( 0.85 1.00 1.10 )
 set cmhighs = ( 0.95 1.05 1.15 )

@@ -221,16 +221,21 @@ drawn. Each is given with the run that covers it.
    * - 3
      - The amplifier's output common mode ends up to 64 mV from VCM in phase
        A, where the comparators were checked only at VCM +/- 50 mV.
-     - The comparator bench bisects both thresholds also at 1.00 and 1.05 V
-       common mode.
-     - ``signoff sim signoff/cyclic_adc.toml comparator --corner C``: at
-       1.05 V the thresholds are +/-187.8 mV at tt, +/-175.6 mV at ss_cold
-       and +/-188.7 mV at ff_hot, inside the redundancy of +/-200 mV.
+     - The convert bench prints the output common mode before each strobe,
+       and the comparator bench bisects both thresholds at six common modes
+       from 0.85 to 1.15 V, which span it.
+     - ``signoff run signoff/cyclic_adc.toml``, bench convert: the common
+       mode lies 35 to 200 mV over VCM across the corners and samples.
+       ``signoff sim signoff/cyclic_adc.toml comparator --corner C``: at
+       1.15 V the thresholds are +/-181.0 mV at tt, +/-172.4 mV at ss_cold
+       and +/-186.4 mV at ff_hot, inside the redundancy of +/-200 mV.
    * - 4
      - Every mismatch sample read its codes 2 to 3 LSB low, which looked
        systematic.
      - None needed. The amplifier's offset is random with zero mean, and it
-       reaches the converter's input about doubled (design notes, 4.5).
+       reaches the converter's input about doubled (design notes, 4.5). With
+       the loaded latches and the drawn layout the same seeds read -5.5,
+       +1.5, +10 and -7.5 LSB at tt.
      - ``signoff sim signoff/cyclic_adc.toml amp_offset --corner tt
        --samples 40 --schematic``: mean -0.43 mV, standard error 0.49 mV,
        spread 3.13 mV; without ``--schematic`` (extracted) -0.35 mV, 0.53 mV
@@ -331,9 +336,10 @@ listed in the following table with the command that made each.
    * - Comparator thresholds at VCM +/- 50 mV and at the amplifier's output
        common mode, at ss_cold (finding 4 of section 1, item 3 of section 4)
      - ``signoff sim signoff/cyclic_adc.toml comparator --corner ss_cold``
-     - high +217.9, +187.0, +179.8 and +175.6 mV at 0.85, 0.95, 1.00 and
-       1.05 V common mode, low the same with the opposite sign; 5.0 ns
-       decision at 1 mV
+     - with the loaded latch: high +217.6, +187.4, +180.7, +176.9, +174.3
+       and +172.4 mV at 0.85, 0.95, 1.00, 1.05, 1.10 and 1.15 V common mode,
+       low the same with the opposite sign to within 0.02 mV; 7.75 ns
+       decision at 1 mV, 5.02 ns before the latch nodes were loaded
    * - Power-down current at ff_hot (finding 5)
      - ``signoff sim signoff/cyclic_adc.toml pd --corner ff_hot``
      - 0.094 uA for the analog blocks, the phase generator and the kit
@@ -342,6 +348,17 @@ listed in the following table with the command that made each.
    * - CPU time of one convert run at tt and ss_cold (findings 7 and 9)
      - ``signoff run signoff/cyclic_adc.toml`` on 8 cores, times of the run
        folders
-     - 19 to 20 minutes at tt and at ss_cold, 14 to 16 at ff_hot, against
-       the plan's 4 minutes at ss_cold; two whole sign-off runs in a fresh
-       clone took 37 and 33 minutes, 264 and 227 CPU-minutes
+     - Before the latch nodes were loaded: 19 to 20 minutes at tt and at
+       ss_cold, 14 to 16 at ff_hot, and two whole sign-off runs in a fresh
+       clone took 37 and 33 minutes, 264 and 227 CPU-minutes. After: 9.5
+       to 12.8 minutes per convert run with eight runs on eight cores, and
+       ``.ci/run`` in a clean clone took 25.7 minutes and 176 CPU-minutes
+       with the extracted amplifier. Alone, one nominal run takes 560 s at
+       tt and 630 s at ss_cold, against the issue's 6 minutes at ss_cold
+       (signoff/pending).
+   * - The flip (issue 6, part 1)
+     - ``signoff sim signoff/cyclic_adc.toml flip --corner C``, and with
+       ``--at tmax=10p``
+     - before the latch nodes were loaded: two flips at ss_cold in 283
+       time points, none at tt, none at ss_cold with a 10 ps step limit in
+       70,020 points; after: none at ss_cold (290 points) and tt (287)
