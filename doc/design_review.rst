@@ -190,9 +190,11 @@ worked through and held. The findings are given in the following table.
 4 Review of the first cut
 =========================
 
-The first cut met every binding row on the schematic. Its review found the
-items of the following table, which were mended before the amplifier was
-drawn. Each is given with the run that covers it.
+The first cut met every binding row on the schematic. Its review found
+items 1 to 11 of the following table, and items 12 and 13 came up on the
+drawn amplifier. Each is given with its fix and the run that covers it;
+item 1's CPU target of 6 minutes at ss_cold is still missed and listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
