@@ -148,7 +148,7 @@ proc ::adcmeas::settle::fit {times values t0 {final ""}} {
                         / ([lindex $crossings $last+1] - [lindex $crossings $first])}]
         set even 1
         foreach slope [lrange $slopes $first $last] {
-            if {$slope < $slewFraction * $mean || $slope * $slewFraction > $mean} {
+            if {![Even $slope $mean]} {
                 set even 0
                 break
             }
@@ -166,12 +166,7 @@ proc ::adcmeas::settle::fit {times values t0 {final ""}} {
     # Slewing run grown from the window
     set first $windowFirst
     set last $windowLast
-    while {$first > 0} {
-        set slope [lindex $slopes $first-1]
-        set next  [lindex $slopes $first]
-        if {$slope < $slewFraction * $next || $slope * $slewFraction > $next} {
-            break
-        }
+    while {$first > 0 && [Even [lindex $slopes $first-1] [lindex $slopes $first]]} {
         incr first -1
     }
     while {$last < $levelCount - 1} {
@@ -337,6 +332,12 @@ proc ::adcmeas::settle::Crossings {times progress levels} {
             * ($fraction - $valueBefore) / ($valueAfter - $valueBefore)}]]
     }
     return $result
+}
+
+# Whether a slope lies within 10% of a reference slope, either way
+proc ::adcmeas::settle::Even {slope reference} {
+    variable slewFraction
+    expr {$slope >= $slewFraction * $reference && $slope * $slewFraction <= $reference}
 }
 
 # Whether a segment keeps slewing after the one below it: no more than 10%
