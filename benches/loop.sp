@@ -195,9 +195,10 @@ meas ac cm_low_db find cm_db at=1
 meas ac cm_unity_hz when cm_db=0 fall=1
 meas ac cm_margin find cm_ph when cm_db=0 fall=1
 
-* The unwrapped phase can gain a whole turn below 1 kHz, where the extracted
-* amplifier's differential loop gain has a pole pair, so each margin is the
-* phase at unity gain taken into -180 to 180 degrees.
+* The unwrapped phase can gain a whole turn below 10 kHz, where the bench's
+* 1 GOhm DC helpers shape the extracted amplifier's differential loop gain
+* (design notes, 4.7), so each margin is the phase at unity gain taken into
+* -180 to 180 degrees.
 if dm_margin > -999
   let dm_margin = dm_margin - 360*floor((dm_margin + 180)/360)
 end
