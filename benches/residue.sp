@@ -13,9 +13,9 @@ residue: whole macro converting one held input, with its residues
 * Options
 * ------------------------------------------------------------------------------
 
-* Same tolerances as the convert bench, chgtol included, so the residues are
+* Same tolerances and step limit as the convert bench, so the residues are
 * those that its codes come from
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -64,7 +64,7 @@ rinn  inns vinn 1k
 
 .control
 set num_threads=1
-tran 100n $&stop
+tran 100n $&stop 0 1u
 
 * residue and decisions at the 13 strobes from half a period before the
 * conversion; the residue is read 1 ns before the strobe crosses half supply,
@@ -93,7 +93,8 @@ while index < 13
   let index = index + 1
 end
 
-* code 1 us after VALID
+* code 1 us after VALID; read here rather than by read_codes.sp, because
+* ngspice can't index the one-element vector that the fragment would take
 let at = first + spacing + 1e-6
 let code = 0
 let weight = 512
