@@ -40,6 +40,7 @@ convert: whole macro, eight held DC inputs
 .param stop = {first + 8*spacing + 3u}
 
 .csparam period  = {period}
+.csparam tclk    = {tclk}
 .csparam first   = {first}
 .csparam spacing = {spacing}
 .csparam stop    = {stop}
@@ -129,7 +130,7 @@ let cm_sum = 0
 let cm_low_mv = 1e6
 let cm_high_mv = -1e6
 let n = 0
-let at = 0.5e-6 - 2e-9
+let at = tclk - 2e-9
 while at lt until
   if at gt first
     meas tran running find v(run) at=$&at
@@ -149,7 +150,7 @@ while at lt until
     end
   end
   let n = n + 1
-  let at = 0.5e-6 + n*period - 2e-9
+  let at = tclk + n*period - 2e-9
 end
 if cm_count eq 0
   echo "convert: no amplify phase with RUN high"

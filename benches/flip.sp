@@ -23,7 +23,7 @@ flip: comparator decisions held through the first strobe after a PD release
 .param vdd     = 1.8
 .param period  = 3.33333u
 .param lsb     = {1.6/1024}
-.param release = 240n
+.param release = {tclk - 260n}
 .param stop    = 700n
 .param tmax    = 1u
 

@@ -2,8 +2,9 @@
 * macro.sp                 the whole macro with its supply, references, clock
 * ==============================================================================
 
-* Included by the convert, pd and wake decks, which add PD, the inputs and
-* the parameter period.
+* Included by the convert, pd, wake, flip and residue decks, which add PD, the
+* inputs and the parameter period. tclk, the first CLK rise, is set here for
+* the decks that time their reads from it.
 
 .include ../build/kit/models.spice
 .include ../build/kit/cells.spice
@@ -31,8 +32,9 @@ crefp vrefp 0 100p
 crefn vrefn 0 100p
 ccm   vcm   0 100p
 
-* CLK rises first at 0.5 us
-vclk  clks 0 pulse(0 {vdd} 0.5u 2n 2n {period/2-2n} {period})
+* CLK rises first at tclk
+.param tclk = 0.5u
+vclk  clks 0 pulse(0 {vdd} {tclk} 2n 2n {period/2-2n} {period})
 rclk  clks clk 100
 
 * ------------------------------------------------------------------------------

@@ -24,7 +24,7 @@ wake: first conversion after a PD release against a settled one
 .param vdd      = 1.8
 .param period   = 3.33333u
 .param lsb      = {1.6/1024}
-.param fall     = {0.5u + period/2}
+.param fall     = {tclk + period/2}
 .param spacing  = {12*period}
 
 * Release A comes 100 ns before a CLK fall, so the edge that follows it
