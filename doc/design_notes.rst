@@ -166,6 +166,12 @@ named.
    tolerance at its default, keep the 1 us step limit, and read the eight
    codes exactly at tt and ss_cold.
 
+3.6 A code reader that cannot take one time
+   The residue bench, moved onto the shared fragment benches/read_codes.sp,
+   stopped with "indexing a scalar": ngspice holds a one-element vector as a
+   scalar, which takes no index. The residue bench reads its one code with
+   its own loop, and the fragment serves the decks that read several.
+
 4 Verification
 ==============
 
