@@ -3,7 +3,7 @@
 # ==============================================================================
 
 package ifneeded adcmeas 1.0 [list apply {{dir} {
-    foreach file {rawfile settling endfit schematic_deck command_deck amp_netlist} {
+    foreach file {rawfile settling endfit schematic_deck command_deck amp_netlist cascode_settling} {
         source -encoding utf-8 [file join $dir $file.tcl]
     }
 }} $dir]
