@@ -47,8 +47,8 @@ test cascode-1.2 {a current of zero fails} -body {
 # Calculation of settling time and slew rate of two-stage CMOS amplifiers with
 # cascode compensation, section 5: the input pair of Table 2 (W/L = 61/0.18,
 # uCox 70 uA/V^2) on the 800 uA tail of Table 1 (lambda*L = 0.04 um/V,
-# VDD = 1 V, VTH = 0.45 V, VCMi = 0.1 V as the text layer gives them) cuts off
-# at 2*V0 = 0.28 V
+# VDD = 1 V, VTH = 0.45 V and VCMi = 0.1 V as Table 1 reads) cuts off at
+# 2*V0 = 0.28 V. Eq. 6 gives 0.269 V from these figures.
 test cascode-2.1 {boundary of the article's worked example} -body {
     set k [expr {70e-6 * 61.0 / 0.18}]
     near [::adcmeas::cascode::boundary $k 0.45 0.45 800e-6 [expr {0.04 / 0.18}] 1.0 0.1] \
