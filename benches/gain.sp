@@ -141,6 +141,15 @@ else
     print dc_gain_db gbw_mhz idd_ua inverting
   end
 end
+
+* Closed-loop output noise of phase A from the reset rate up, an estimate,
+* because ngspice has no periodic noise analysis. The 1 GOhm DC helpers make
+* the noise below that.
+save all
+noise v(outp,outn) vsp dec 20 100k 1G
+setplot noise2
+let out_noise_uv = onoise_total * 1e6
+print out_noise_uv
 .endc
 
 .end

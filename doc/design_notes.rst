@@ -196,7 +196,7 @@ named.
    the extracted amplifier, and 471 s at tt on the schematic (``signoff sim
    signoff/cyclic_adc.toml convert --corner C --samples 0``, with and
    without ``--schematic``, each alone or beside four shorter runs on 8
-   cores). That is half the old time, and still over the issue's 6 minutes
+   cores). That is half the old time, and still over the 6-minute target
    at ss_cold after three recorded attempts: ``xtrtol=2`` with a 1 us and
    with a 100 ns step limit (note 3.5), and the loaded latch at default
    tolerances. The target stays in signoff/pending. The phase generator's

@@ -356,9 +356,9 @@ listed in the following table with the command that made each.
        to 12.8 minutes per convert run with eight runs on eight cores, and
        ``.ci/run`` in a clean clone took 25.7 minutes and 176 CPU-minutes
        with the extracted amplifier. Alone, one nominal run takes 560 s at
-       tt and 630 s at ss_cold, against the issue's 6 minutes at ss_cold
+       tt and 630 s at ss_cold, against the 6-minute target at ss_cold
        (signoff/pending).
-   * - The flip (issue 6, part 1)
+   * - The flip
      - ``signoff sim signoff/cyclic_adc.toml flip --corner C``, and with
        ``--at tmax=10p``
      - before the latch nodes were loaded: two flips at ss_cold in 283

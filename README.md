@@ -161,7 +161,7 @@ offset is not trimmed.
 ### 1.6 Run times
 
 One nominal convert run takes 560 s of CPU at tt and 630 s at ss_cold on the
-extracted amplifier, against the 6 minutes that issue 6 set at ss_cold; that
+extracted amplifier, against a target of 6 minutes at ss_cold; that
 target is listed as unmet in signoff/pending (design notes, 4.3). The CPU
 times of the long benches in the sign-off run above, where eight runs share
 eight cores, are taken from the "Total analysis time" line of each run
