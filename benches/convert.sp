@@ -122,44 +122,8 @@ while k < 8
   let k = k + 1
 end
 
-* Output common mode over VCM late in the amplify phase, 2 ns before each
-* CLK rise of a period with RUN high
-let half = 0.5*v(vdd)[0]
-let cm_count = 0
-let cm_sum = 0
-let cm_low_mv = 1e6
-let cm_high_mv = -1e6
-let n = 0
-let at = tclk - 2e-9
-while at lt until
-  if at gt first
-    meas tran running find v(run) at=$&at
-    if running gt half
-      meas tran outp   find v(xcore.outp) at=$&at
-      meas tran outn   find v(xcore.outn) at=$&at
-      meas tran common find v(vcm) at=$&at
-      let cm_mv = 1e3*((outp + outn)/2 - common)
-      let cm_sum = cm_sum + cm_mv
-      let cm_count = cm_count + 1
-      if cm_mv lt cm_low_mv
-        let cm_low_mv = cm_mv
-      end
-      if cm_mv gt cm_high_mv
-        let cm_high_mv = cm_mv
-      end
-    end
-  end
-  let n = n + 1
-  let at = tclk + n*period - 2e-9
-end
-if cm_count eq 0
-  echo "convert: no amplify phase with RUN high"
-  quit 1
-end
-let cm_mean_mv = cm_sum/cm_count
-echo "cm_mean_mv = $&cm_mean_mv"
-echo "cm_low_mv = $&cm_low_mv"
-echo "cm_high_mv = $&cm_high_mv"
+* output common mode in each amplify phase
+.include read_cm.sp
 
 rusage time
 .endc

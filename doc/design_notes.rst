@@ -289,3 +289,49 @@ named.
    refresh nodes. The residue is now -0.09, -0.06 and -0.14 mV
    (``signoff sim signoff/cyclic_adc.toml zero_step --corner C``, extracted,
    before and after the routing change).
+
+6 Model and logic
+=================
+
+6.1 Large steps predicted long by the settling tool
+   Above the cut-off boundary the settling tool predicts 439, 555 and
+   353 ns for the 0.8 V residue at tt, ss_cold and ff_hot, where the
+   transients settle in 318, 424 and 248 ns, 26 to 43% long against the
+   10% aim. The article's first-order rate after slewing (section 4) is
+   about 1.4 times slower than the rate beta gm/Cc that the simulated
+   tails follow, and its slew rate reads 10 to 27% high. Below the
+   boundary the predictions agree within 4%. The tool keeps the article's
+   equations, and the aim is listed in signoff/pending after one attempt
+   (``signoff sim signoff/cyclic_adc.toml settling_tool --corner C``).
+
+6.2 Code edges an eighth of an LSB low
+   The logic bench first held 241 of 2048 ramp codes one above an ideal
+   quantiser. The eleven digits resolve the input to a quarter LSB with
+   rounding, so every code edge lies an eighth of an LSB below that of a
+   plain quantiser. The bench's reference quantiser now has those edges.
+
+6.3 Raw decisions counted after VALID
+   The first logic bench compared each code with its raw decisions at the
+   VALID edge, before the eleventh decision had been counted, and reported
+   4095 failures. The comparison now runs at the CLK edge after that
+   decision is counted.
+
+6.4 No noise data under .save
+   The .noise analysis of the gain bench stopped with "no data saved for
+   Noise analysis", because the deck's .save lines limit the vectors to
+   the probed nodes. ``save all`` ahead of the noise analysis restores
+   them.
+
+6.5 Thresholds at the wrong common mode
+   The first model bench bisected the thresholds at the settle bench's
+   final output common mode, 123 mV under VCM at tt, and read +/-225.6 mV,
+   where the converting macro sits 122 mV over VCM. The thresholds are now
+   bisected at the mean common mode of the model bench's own transistor
+   conversion.
+
+6.6 A noisy model against a noiseless transient
+   The first model run differed by one code from the transistors at an
+   input an eighth of an LSB from a code edge, because the model added its
+   estimated noise of 308 uV rms while an ngspice transient is noiseless.
+   The model that is held against the transistors now runs without noise,
+   and the sine and the ramp keep it.

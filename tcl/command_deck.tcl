@@ -34,23 +34,15 @@ proc ::adcmeas::deck::command {text benchDir header netlist {params {}}} {
             }
             continue
         }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.lib\s} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.include\s+\S*build/kit/} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+        lassign [Classify $line] kind argument
+        if {$kind eq "drop"} {
             continue
         }
 
         # cell netlists come from the sign-off, which must define each one
-        if {[regexp -nocase {^\s*\.include\s+\S*build/xschem/(\w+)\.spice\s*$} $line -> cell]} {
-            if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $cells]} {
-                error "command deck: the deck includes $cell, which the sign-off\
+        if {$kind eq "cell"} {
+            if {![regexp -nocase -line "^\\s*\\.subckt\\s+$argument\\s" $cells]} {
+                error "command deck: the deck includes $argument, which the sign-off\
                     netlist does not define"
             }
             if {!$included} {
@@ -60,15 +52,15 @@ proc ::adcmeas::deck::command {text benchDir header netlist {params {}}} {
             continue
         }
 
-        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> keyword path]} {
-            set path [string trim $path {"'}]
+        if {$kind eq "include"} {
+            set path $argument
             if {[file pathtype $path] ne "absolute"} {
                 set path [file normalize [file join $benchDir $path]]
             }
             if {![file readable $path]} {
                 error "command deck: cannot read $path"
             }
-            lappend deck "$keyword$path"
+            lappend deck ".include $path"
             continue
         }
 
@@ -134,6 +126,23 @@ proc ::adcmeas::deck::InstanceLine {circuit instance} {
         error "instance $instance runs over more than one line"
     }
     list $lines $at [regexp -all -inline {\S+} [lindex $lines $at]]
+}
+
+# What a deck line is to a rebuilt deck: drop (models, kit fragments, vdd,
+# .end), cell NAME (an xschem netlist), include PATH, or line
+proc ::adcmeas::deck::Classify {line} {
+    if {[regexp -nocase {^\s*\.(lib|end)(\s|$)} $line]
+            || [regexp -nocase {^\s*\.include\s+\S*build/kit/} $line]
+            || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+        return drop
+    }
+    if {[regexp -nocase {^\s*\.include\s+\S*build/xschem/(\w+)\.spice\s*$} $line -> cell]} {
+        return [list cell $cell]
+    }
+    if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+        return [list include [string trim $path {"'}]]
+    }
+    return line
 }
 
 proc ::adcmeas::deck::ReadNetlist {path} {

@@ -18,20 +18,12 @@ proc ::adcmeas::deck::schematic {text root benchDir header} {
     set control {}
     set inControl 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.lib\s} $line]} {
+        lassign [Classify $line] kind argument
+        if {$kind eq "drop"} {
             continue
         }
-        if {[regexp -nocase {^\s*\.include\s+\S*build/kit/} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.include\s+\S*build/xschem/(\w+)\.spice\s*$} $line -> cell]} {
-            set netlist [Slurp [file join $root build xschem $cell.spice]]
+        if {$kind eq "cell"} {
+            set netlist [Slurp [file join $root build xschem $argument.spice]]
             regsub -all -line {^\*\*\.(subckt|ends)} $netlist {.\1} netlist
             regsub -all -line {^\.end\s*$} $netlist {} netlist
             lappend deck $netlist
@@ -39,15 +31,15 @@ proc ::adcmeas::deck::schematic {text root benchDir header} {
         }
 
         # any other include is given its full path
-        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> keyword path]} {
-            set path [string trim $path {"'}]
+        if {$kind eq "include"} {
+            set path $argument
             if {[file pathtype $path] ne "absolute"} {
                 set path [file normalize [file join $benchDir $path]]
             }
             if {![file readable $path]} {
                 error "schematic deck: cannot read $path"
             }
-            lappend deck "$keyword$path"
+            lappend deck ".include $path"
             continue
         }
 

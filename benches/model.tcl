@@ -1,0 +1,227 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# model.tcl                 model parameters, model runs and transistor match
+# ==============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require adcmeas 1.0
+
+set lsb           [expr {1.6 / 1024}]
+set boltzmann     1.380649e-23
+set sampleCap     0.97e-12
+set sineCount     4096
+set sineBin       163
+set sineAmplitude 0.79
+set rampCount     65536
+set rampFrom      -0.81
+set rampTo        0.81
+set seed          1
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set runDir $env(SIGNOFF_DIR)
+
+# Runs a bench deck of the project on the sign-off's netlists in a folder of
+# its own, with the .param lines of OVERRIDES replaced, and returns the output.
+proc runDeck {name {overrides {}}} {
+    global root runDir env
+    set folder [file join $runDir $name]
+    file mkdir $folder
+    if {[catch {
+        ::adcmeas::deck::signoff [file join $root benches $name.sp] $root \
+            $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+    } deck]} {
+        fail $deck
+    }
+    dict for {parameter value} $overrides {
+        if {![regsub -line "^\\.param\\s+$parameter\\s*=.*$" $deck ".param $parameter = $value" deck]} {
+            fail "$name.sp sets no parameter $parameter"
+        }
+    }
+    spill [file join $folder $name.sp] $deck
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp < /dev/null 2>@1} output]
+    cd $runDir
+    spill [file join $folder $name.log] $output
+    if {$status || [regexp -line -nocase {^\s*error|error:} $output]} {
+        fail "ngspice failed on $name.sp, see [file join $folder $name.log]"
+    }
+    return $output
+}
+
+# the last "NAME = number" line of an output
+proc figure {output name} {
+    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $output]
+    if {[llength $found] == 0 || ![string is double -strict [lindex $found end]]} {
+        fail "no figure $name in the output"
+    }
+    return [lindex $found end]
+}
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+# slew rate and time constant of one amplify phase
+runDeck settle
+if {[catch {
+    set folder [file join $runDir settle]
+    set t0 [string trim [slurp [file join $folder settle.t0]]]
+    set data [::adcmeas::raw::read [file join $folder settle.raw]]
+    set times [::adcmeas::raw::vector $data "Transient Analysis" time]
+    set positive [::adcmeas::raw::vector $data "Transient Analysis" v(outp)]
+    set negative [::adcmeas::raw::vector $data "Transient Analysis" v(outn)]
+    set output [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+    set shape [::adcmeas::settle::fit $times $output $t0]
+} message]} {
+    fail "settle: $message"
+}
+set slewRate [dict get $shape slew]
+set tau [dict get $shape tau]
+
+# stage gain from the differential loop gain at DC
+set loopGain [expr {10.0 ** ([figure [runDeck loop] dm_dc_gain_db] / 20.0)}]
+set stageGain [expr {2.0 / (1.0 + 1.0 / $loopGain)}]
+
+# Input-referred noise of each sample: the amplifier's closed-loop output
+# noise from .noise over the stage gain, and kT/C of one side's Cs + Cf,
+# differential. Both are estimates.
+set outputNoise [expr {[figure [runDeck gain] out_noise_uv] * 1e-6}]
+set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
+set noise [expr {sqrt(($outputNoise / $stageGain) ** 2 + 2.0 * $boltzmann * $kelvin / $sampleCap)}]
+
+# ------------------------------------------------------------------------------
+# Transistor conversion
+# ------------------------------------------------------------------------------
+
+set converted [runDeck model_convert]
+set inputs {}
+set transistorCodes {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend inputs [figure $converted vin$k]
+    lappend transistorCodes [expr {round([figure $converted code$k])}]
+}
+
+# both thresholds at the output common mode that the converting macro has
+set outputCommon [expr {0.9 + [figure $converted cm_mean_mv] * 1e-3}]
+set thresholds [runDeck threshold [list cm [format %.4f $outputCommon]]]
+set thresholdHigh [expr {[figure $thresholds high_mv] * 1e-3}]
+set thresholdLow [expr {[figure $thresholds low_mv] * 1e-3}]
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+set parameters [dict create \
+    STAGE_GAIN     $stageGain \
+    SLEW_RATE      $slewRate \
+    TAU            $tau \
+    THRESHOLD_HIGH $thresholdHigh \
+    THRESHOLD_LOW  $thresholdLow \
+    NOISE_RMS      $noise \
+    SEED           $seed]
+
+# The transistor run is noiseless, so the model that it is held against is
+# built without noise too; the sine and the ramp keep the noise.
+proc buildModel {name parameters} {
+    global root runDir
+    set defines {}
+    dict for {parameter value} $parameters {
+        lappend defines -P model_bench.$parameter=$value
+    }
+    set vvp [file join $runDir $name.vvp]
+    if {[catch {
+        exec iverilog -g2012 -s model_bench -o $vvp {*}$defines \
+            [file join $root model model_bench.sv] [file join $root model cyclic_adc_model.sv] \
+            [file join $root rtl sequencer.sv] 2>@1
+    } message]} {
+        fail "iverilog: $message"
+    }
+    return $vvp
+}
+set noisy [buildModel model $parameters]
+set quiet [buildModel model_quiet [dict replace $parameters NOISE_RMS 0.0]]
+
+# Runs the model bench with ARGUMENTS and returns the codes it wrote
+proc runModel {vvp name arguments} {
+    global runDir
+    set codePath [file join $runDir $name.codes]
+    file delete $codePath
+    if {[catch {exec vvp -n $vvp +codes=$codePath {*}$arguments 2>@1} message]} {
+        fail "model run $name: $message"
+    }
+    if {![regexp {codes written} $message]} {
+        fail "model run $name ended early: $message"
+    }
+    return [string trim [slurp $codePath]]
+}
+
+set inputPath [file join $runDir held.inputs]
+spill $inputPath [join $inputs \n]
+set modelCodes [runModel $quiet held [list +mode=held +inputs=$inputPath]]
+if {[llength $modelCodes] != 4} {
+    fail "the model gave [llength $modelCodes] codes for 4 inputs"
+}
+set codeError 0
+foreach model $modelCodes transistor $transistorCodes {
+    set codeError [expr {max($codeError, abs($model - $transistor))}]
+}
+
+# 1 kHz sine: a prime number of cycles in the record, so no window is needed
+set sampleRate [expr {1.0 / (12 * 3333.333e-9)}]
+set frequency [expr {$sineBin * $sampleRate / $sineCount}]
+set sineCodes [runModel $noisy sine [list +mode=sine +count=$sineCount \
+    +amplitude=$sineAmplitude +frequency=$frequency]]
+if {[catch {::adcmeas::spectrum::sndr $sineCodes} spectrum]} {
+    fail "sine: $spectrum"
+}
+if {[dict get $spectrum signal_bin] != $sineBin} {
+    fail "sine: the largest bin is [dict get $spectrum signal_bin], not $sineBin"
+}
+
+set rampCodes [runModel $noisy ramp [list +mode=ramp +count=$rampCount +from=$rampFrom +to=$rampTo]]
+if {[catch {::adcmeas::density::dnl $rampCodes 10} density]} {
+    fail "ramp: $density"
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+puts [format "stage_gain = %.6f"        $stageGain]
+puts [format "slew_v_per_us = %.4g"     [expr {$slewRate * 1e-6}]]
+puts [format "tau_ns = %.4g"            [expr {$tau * 1e9}]]
+puts [format "threshold_high_mv = %.2f" [expr {$thresholdHigh * 1e3}]]
+puts [format "threshold_low_mv = %.2f"  [expr {$thresholdLow * 1e3}]]
+puts [format "noise_uv = %.1f"          [expr {$noise * 1e6}]]
+puts [format "output_cm_v = %.4f"       $outputCommon]
+puts "transistor codes: $transistorCodes"
+puts "model codes:      [join $modelCodes]"
+puts [format "sine_hz = %.2f"           $frequency]
+puts "code_error_lsb = $codeError"
+puts [format "sndr_db = %.2f"           [dict get $spectrum sndr_db]]
+puts [format "dnl_lsb = %.3f"           [dict get $density dnl_max]]

@@ -1,0 +1,103 @@
+model_convert: whole macro, four held DC inputs for the model
+* ==============================================================================
+* model_convert.sp         whole macro converting four held inputs
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Include
+* ------------------------------------------------------------------------------
+
+.include macro.sp
+
+* ------------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------------
+
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+
+.param vdd      = 1.8
+.param period   = 3.33333u
+.param lsb      = {1.6/1024}
+.param release  = 1u
+.param first    = 18.8333u
+.param spacing  = {12*period}
+
+* inputs at the centres of codes 75, 390, 645 and 930
+.param vin0 = {(75  - 511.5)*lsb}
+.param vin1 = {(390 - 511.5)*lsb}
+.param vin2 = {(645 - 511.5)*lsb}
+.param vin3 = {(930 - 511.5)*lsb}
+.param stop = {first + 4*spacing + 3u}
+
+.csparam period  = {period}
+.csparam tclk    = {tclk}
+.csparam first   = {first}
+.csparam spacing = {spacing}
+.csparam stop    = {stop}
+.csparam vin0 = {vin0}
+.csparam vin1 = {vin1}
+.csparam vin2 = {vin2}
+.csparam vin3 = {vin3}
+
+* ------------------------------------------------------------------------------
+* Force
+* ------------------------------------------------------------------------------
+
+* PD is released while CLK is high
+vpd   pds  0 pwl(0 {vdd} {release} {vdd} {release+2n} 0)
+rpd   pds  pd 1k
+
+* each input is held from 7 us before its conversion starts until the next one
+vdiff dif 0 pwl(0 {vin0}
++ {first+1*spacing-7u} {vin0} {first+1*spacing-7u+10n} {vin1}
++ {first+2*spacing-7u} {vin1} {first+2*spacing-7u+10n} {vin2}
++ {first+3*spacing-7u} {vin2} {first+3*spacing-7u+10n} {vin3})
+einp  inps 0 value={0.9 + v(dif)/2}
+einn  inns 0 value={0.9 - v(dif)/2}
+rinp  inps vinp 1k
+rinn  inns vinn 1k
+
+* ------------------------------------------------------------------------------
+* Probe
+* ------------------------------------------------------------------------------
+
+.save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
+.save v(xcore.outp) v(xcore.outn) v(vcm) v(run)
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 100n $&stop 0 1u
+
+* codes, read 1 us after each VALID
+let times = first + (vector(4) + 1)*spacing + 1e-6
+.include read_codes.sp
+let inputs = vector(4)
+let inputs[0] = vin0
+let inputs[1] = vin1
+let inputs[2] = vin2
+let inputs[3] = vin3
+let k = 0
+while k < 4
+  let code = codes[k]
+  echo "code$&k = $&code"
+  let volts = inputs[k]
+  echo "vin$&k = $&volts"
+  let k = k + 1
+end
+
+* output common mode in each amplify phase
+let until = first + 4*spacing
+.include read_cm.sp
+
+rusage time
+.endc
+
+.end
