@@ -284,7 +284,9 @@ foreach {run final} $finals {
             ${run}_slew_v_per_us     [expr {$rate * 1e-6}] \
             ${run}_slew_sim_v_per_us [expr {$simulatedRate * 1e-6}] \
             ${run}_slew_ratio        [expr {$rate / $simulatedRate}] \
-            ${run}_slew_ns           [expr {[dict get $predicted slew_time] * 1e9}]
+            ${run}_slew_ns           [expr {[dict get $predicted slew_time] * 1e9}] \
+            ${run}_linear_ns         [expr {[dict get $predicted linear_time] * 1e9}] \
+            ${run}_linear_ratio      [expr {[dict get $predicted linear_time] / $simulated}]
     }
     if {$run eq "residue"} {
         set residueSlew [expr {[dict get $predicted above] ? [dict get $predicted rate] : ""}]

@@ -294,14 +294,18 @@ named.
 =================
 
 6.1 Large steps predicted long by the settling tool
-   Above the cut-off boundary the settling tool predicts 439, 555 and
-   353 ns for the 0.8 V residue at tt, ss_cold and ff_hot, where the
-   transients settle in 318, 424 and 248 ns, 26 to 43% long against the
-   10% aim. The article's first-order rate after slewing (section 4) is
-   about 1.4 times slower than the rate beta gm/Cc that the simulated
-   tails follow, and its slew rate reads 10 to 27% high. Below the
-   boundary the predictions agree within 4%. The tool keeps the article's
-   equations, and the aim is listed in signoff/pending after one attempt
+   Above the cut-off boundary the settling tool first predicted 439, 555
+   and 353 ns for the 0.8 V residue at tt, ss_cold and ff_hot, where the
+   transients settle in 318, 424 and 248 ns, 31 to 43% long against the
+   10% aim. The single exponential of the article's Eq. 51 (section 4)
+   settles the tail at the slew rate over the boundary's linear span, the
+   device's mean transconductance over that span, which is about 1.4 times
+   slower than the rate beta gm/Cc at the balanced point that the simulated
+   tails follow. The tool now also predicts slewing down to the linear span
+   followed by that small-signal rate, the rate that it already uses below
+   the boundary. That gives 319, 431 and 243 ns for the residue (ratios
+   1.00, 1.02 and 0.98) and ratios of 1.05, 1.00 and 0.95 at twice the
+   boundary. The bench prints both predictions
    (``signoff sim signoff/cyclic_adc.toml settling_tool --corner C``).
 
 6.2 Code edges an eighth of an LSB low

@@ -6,7 +6,7 @@ package provide adcmeas 1.0
 
 namespace eval ::adcmeas::cascode {
     namespace export squareLaw boundary cutoff tailCurrent slewRate firstOrder \
-        settling feedback readRecord amplifier
+        slewThenLinear settling feedback readRecord amplifier
 }
 
 # The equations are those of "Calculation of settling time and slew rate of
@@ -172,9 +172,35 @@ proc ::adcmeas::cascode::firstOrder {rate limit beta final start band} {
         time      [expr {$swing > $band ? log($swing / $band) / $alpha : 0.0}]
 }
 
+# Slewing at RATE until the output error falls to the linear span of the
+# boundary, then the small-signal settling at ALPHA that a step under the
+# boundary has. The article's Eq. 51 settles that tail at rate/span instead,
+# which is slower wherever the device's gm exceeds its mean transconductance
+# over the boundary. The result holds the slew time and the settling time.
+proc ::adcmeas::cascode::slewThenLinear {rate alpha limit beta final start band} {
+    CheckPositive "slew rate" $rate
+    CheckPositive alpha $alpha
+    CheckPositive boundary $limit
+    CheckPositive beta $beta
+    CheckNumber final $final
+    CheckNumber start $start
+    CheckPositive band $band
+    set swing [expr {abs($final - $start)}]
+    set span [expr {$limit / $beta}]
+    if {$swing <= $span} {
+        error "slew then linear: a swing of $swing V stays within the\
+            linear span of $span V"
+    }
+    set slewing [expr {($swing - $span) / $rate}]
+    dict create \
+        linear_slew_time $slewing \
+        linear_time      [expr {$slewing + ($span > $band ? log($span / $band) / $alpha : 0.0)}]
+}
+
 # Settling of the closed loop from start to final. A step that leaves the
 # input error under the boundary settles linearly with the loop's first-order
-# rate beta*gm/Cc (section 2.1), one above it as in firstOrder.
+# rate beta*gm/Cc (section 2.1), one above it as in firstOrder, and also as in
+# slewThenLinear.
 proc ::adcmeas::cascode::settling {amplifier final band {start 0.0}} {
     CheckNumber final $final
     CheckNumber start $start
@@ -188,19 +214,22 @@ proc ::adcmeas::cascode::settling {amplifier final band {start 0.0}} {
     set result [dict create step $step boundary [dict get $sides boundary] \
         cut [dict get $sides cut] above [dict get $sides above]]
 
-    if {[dict get $sides above]} {
-        set slew [slewRate $amplifier $step]
-        set model [firstOrder [dict get $slew rate] [dict get $sides boundary] \
-            $beta $final $start $band]
-        return [dict merge $result $slew $model]
-    }
-
     set rates {}
     foreach side {inp inn} {
         lappend rates [expr {$beta * [SideValue $amplifier $side gm]
                              / [SideValue $amplifier $side cc]}]
     }
     set alpha [expr {([lindex $rates 0] + [lindex $rates 1]) / 2.0}]
+
+    if {[dict get $sides above]} {
+        set slew [slewRate $amplifier $step]
+        set model [firstOrder [dict get $slew rate] [dict get $sides boundary] \
+            $beta $final $start $band]
+        set linear [slewThenLinear [dict get $slew rate] $alpha \
+            [dict get $sides boundary] $beta $final $start $band]
+        return [dict merge $result $slew $model $linear]
+    }
+
     set swing [expr {abs($final - $start)}]
     dict merge $result [dict create \
         alpha     $alpha \

@@ -184,6 +184,25 @@ test cascode-5.4 {a swing within the linear span fails} -body {
     ::adcmeas::cascode::firstOrder 8e6 0.2 0.5 0.3 0.0 0.8e-3
 } -returnCodes error -match glob -result {first-order settling: a swing of 0.3 V stays*}
 
+# Span 0.4 V: slewing 0.4 V at 8 V/us takes 50 ns, then ln(500) at
+# alpha = 20 /us takes 310.73 ns, 360.73 ns in all
+test cascode-5.7 {slew then linear, rising and falling} -body {
+    set rising [::adcmeas::cascode::slewThenLinear 8e6 2e7 0.2 0.5 0.8 0.0 0.8e-3]
+    set falling [::adcmeas::cascode::slewThenLinear 8e6 2e7 0.2 0.5 -0.8 0.0 0.8e-3]
+    list [near [dict get $rising linear_slew_time] 50e-9 1e-6] \
+        [near [dict get $rising linear_time] 360.73e-9 1e-4] \
+        [near [dict get $falling linear_time] 360.73e-9 1e-4]
+} -result {1 1 1}
+
+test cascode-5.8 {slew then linear, twice the rate and alpha halve the time} -body {
+    set model [::adcmeas::cascode::slewThenLinear 16e6 4e7 0.2 0.5 0.8 0.0 0.8e-3]
+    near [dict get $model linear_time] 180.37e-9 1e-4
+} -result 1
+
+test cascode-5.9 {slew then linear, a swing within the span fails} -body {
+    ::adcmeas::cascode::slewThenLinear 8e6 2e7 0.2 0.5 0.3 0.0 0.8e-3
+} -returnCodes error -match glob -result {slew then linear: a swing of 0.3 V stays*}
+
 # Input error 0.5 * 0.2 V = 0.1 V is under the 0.212 V boundary: linear, with
 # alpha = 0.5 * 80 uS / 1.5 pF = 26.67 /us and ln(250)/alpha = 207.05 ns
 test cascode-5.5 {linear settling under the boundary} -body {
