@@ -103,11 +103,49 @@ RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 .PHONY: rtl
 all: rtl
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_gates.spice
 
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s sequencer_cosim -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Sequencer as kit cells
+# ------------------------------------------------------------------------------
+
+KIT_CELLS     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_LIB       := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+SYNTH_WORK    := build/rtl/orfs
+SYNTH_NETLIST := $(SYNTH_WORK)/results/sky130hd/sequencer/base/1_2_yosys.v
+
+# the module's ports bit by bit, in the order of the subcircuit's pins
+SEQUENCER_PORTS := clk pd dec_high dec_low \
+    run track_a sample_a amplify_a dac_pos_a dac_zero_a dac_neg_a \
+    sample_b amplify_b dac_pos_b dac_zero_b dac_neg_b select_input select_input_b \
+    dout[9] dout[8] dout[7] dout[6] dout[5] dout[4] dout[3] dout[2] dout[1] dout[0] \
+    valid raw_high raw_low raw_valid
+
+# synthesis step of the stock flow, with the flow bench's settings
+$(SYNTH_NETLIST): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; false; }
+	rm -rf $(SYNTH_WORK)
+	mkdir -p $(SYNTH_WORK)
+	$(MAKE) --no-print-directory -C $(SYNTH_WORK) -f $(FLOW_HOME)/Makefile \
+	    FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(SYNTH_WORK) NUM_CORES=2 \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk synth > $(SYNTH_WORK)/synth.log 2>&1 \
+	    || { tail -20 $(SYNTH_WORK)/synth.log; false; }
+	@test -s $@
+
+build/rtl/sequencer_gates.spice: $(SYNTH_NETLIST) scripts/verilog_spice.tcl
+	tclsh scripts/verilog_spice.tcl $< $(KIT_CELLS) '$(SEQUENCER_PORTS)' $@
+
+# Liberty power of the same cells at the fast corners, beside the pd bench
+.PHONY: leakage
+leakage: $(SYNTH_NETLIST)
+	@for corner in ff_100C_1v95 ff_n40C_1v95; do \
+	    LEAKAGE_LIB=$(KIT_LIB)/sky130_fd_sc_hd__$$corner.lib LEAKAGE_NETLIST=$(SYNTH_NETLIST) \
+	        sta -no_init -exit scripts/leakage.tcl || exit 1; \
+	done
 
 
 # ------------------------------------------------------------------------------

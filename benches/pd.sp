@@ -7,7 +7,7 @@ pd: whole macro held in power-down with the clock running
 * Include
 * ------------------------------------------------------------------------------
 
-.include macro.sp
+.include macro_cells.sp
 
 * ------------------------------------------------------------------------------
 * Options

@@ -47,6 +47,18 @@ if [[ -z "${PDK_ROOT:-}" || ! -d "$PDK_ROOT/sky130A" ]]; then
     exit 1
 fi
 
+# the stock flow and its tools have no Debian package that reads the RTL
+for tool in yosys openroad sta; do
+    if ! command -v "$tool" >/dev/null 2>&1; then
+        echo "setup: $tool is missing, and nothing here can install it" >&2
+        exit 1
+    fi
+done
+if [[ -z "${FLOW_HOME:-}" || ! -f "$FLOW_HOME/Makefile" ]]; then
+    echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
+    exit 1
+fi
+
 # xschem keeps its state in HOME, which CI leaves empty
 mkdir -p "${HOME:-/tmp}/.xschem"
 echo "setup: tools present"
