@@ -95,6 +95,18 @@ build/layout/amp.gds: layout/amp.tcl
 doc/amp_layout.png: build/layout/amp.gds doc/amp_layout.py
 	$(PYTHON_EXE) doc/amp_layout.py build/layout/amp.gds $@
 
+# datasheet curves from the run folders of the last sign-off run, remade by
+# hand; matplotlib comes from PyPI into a virtual environment under build/
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+
+.PHONY: plots
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots.py build/signoff/cyclic_adc/spec doc
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------

@@ -206,6 +206,9 @@ if cm_margin > -999
   let cm_margin = cm_margin - 360*floor((cm_margin + 180)/360)
 end
 
+* loop gains for the datasheet
+wrdata loop_gain.txt dm_db dm_ph cm_db cm_ph
+
 * figures only from a sound operating point and complete measures
 if abs(op1.out_cm - vcm_level) > 0.1 | abs(op1.cm_out_cm - vcm_level) > 0.1
   echo "error: output common mode more than 0.1 V from VCM"

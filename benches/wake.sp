@@ -118,6 +118,9 @@ if abs(code_b - code_ref) gt error_lsb
 end
 echo "error_lsb = $&error_lsb"
 
+* waveforms for the datasheet
+write wake.raw v(trka) v(valid) v(xcore.ibota) v(xcore.outp) v(xcore.outn)
+
 rusage time
 .endc
 
