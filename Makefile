@@ -161,6 +161,20 @@ leakage: $(SYNTH_NETLIST)
 
 
 # ------------------------------------------------------------------------------
+# Power-up review run, outside CI
+# ------------------------------------------------------------------------------
+
+# A supply ramp with PD held high, then the first conversion against a
+# settled one. POWER_UP_JOBS simulations run at once.
+POWER_UP_CORNERS ?= ss_cold,ff_hot
+POWER_UP_JOBS    ?= 2
+
+.PHONY: power-up
+power-up: build
+	signoff sim signoff/cyclic_adc.toml power_up --corner $(POWER_UP_CORNERS) \
+	    -j $(POWER_UP_JOBS) --out build/power_up
+
+# ------------------------------------------------------------------------------
 # Crossings, outside CI
 # ------------------------------------------------------------------------------
 

@@ -339,3 +339,23 @@ named.
    estimated noise of 308 uV rms while an ngspice transient is noiseless.
    The model that is held against the transistors now runs without noise,
    and the sine and the ramp keep it.
+
+6.7 Wrong first code after a supply ramp
+   With VDD ramped from 0 to the corner's supply and PD held at VDD, the
+   first code after the release was 0 against a settled 545 at ff_hot and
+   336 against 138 at ss_cold in the first power-up runs, and the first
+   conversion started 13.4 us after the release at ff_hot, under the 16.7 us
+   that the wake-up count gives. The kit flip-flops of the synthesised
+   sequencer can change state inside one long time step and settle in the
+   wrong state, so the bench puts a breakpoint every 0.5 ns where SCLK
+   switches. The first conversion then starts 16.78 us after the release at
+   both corners, but its code is still 2 LSB from the settled one at
+   ss_cold and 33 LSB at ff_hot (``make power-up``). The cause is not found,
+   and the case is listed in signoff/pending.
+
+6.8 Sign-off time on a slower host
+   The sign-off run of commit 15f53f9 took 75.1 minutes on 8 cores, where
+   the same convert deck took 1,907 to 2,194 s of CPU for each run against
+   571 to 768 s in the earlier run of commit 0b7e74f on another host, with
+   two power-up runs beside it. The model bench adds 756 to 912 s at each
+   corner and the flow 226 s. The 30-minute target is listed as unmet.

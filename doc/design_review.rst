@@ -118,8 +118,10 @@ outcome in the following table.
        and the CMFB capacitors uncharged, so the first VALID codes are wrong.
      - PD must be held high while VDD ramps (pin table), and PD resets every
        sequencer register asynchronously.
-     - Logic reset test in Icarus (not built yet, listed as pending). A
-       macro supply ramp is not simulated yet.
+     - Bench logic (reset test in Icarus): no output is X or Z after PD.
+       Bench power_up (``make power-up``): after a supply ramp the first
+       code is 2 LSB from a settled one at ss_cold and 33 LSB at ff_hot,
+       listed as pending (design notes, 6.7).
    * - 2
      - The wake bench compared the first conversion with the second, which
        may itself be unsettled, and held the input at zero, where every

@@ -110,6 +110,8 @@ def loop_gain(spec, out):
     for corner in CORNERS:
         table = np.loadtxt(os.path.join(run_folder(spec, "loop", corner), "loop_gain.txt"))
         frequency, gain, phase = table[:, 0], table[:, 1], table[:, 3]
+        # taken into -180 to 180 degrees, as the loop bench takes its margin
+        phase = phase - 360.0 * np.floor((phase + 180.0) / 360.0)
         upper.semilogx(frequency, gain, label=corner)
         lower.semilogx(frequency, phase, label=corner)
     upper.axhline(0, color="black", linewidth=0.8)

@@ -25,17 +25,20 @@ SystemVerilog.
 
 ## 1 Results
 
-Every figure comes from transistor-level runs, with the sequencer RTL in
-d_cosim where the whole macro runs. The amplifier (amp = ota + cmfb) is drawn
-(section 1.4), and wherever the sign-off simulates it, in the settle, gain
-and loop benches and in the whole macro, it is the netlist extracted from
-that layout with its capacitances; the other blocks are schematic netlists.
-A figure marked "extracted" comes from `signoff sim signoff/cyclic_adc.toml
-BENCH --corner C`, one marked "schematic" from the same command with
-`--schematic`. The rows of the whole macro come from the sign-off run
-`signoff run signoff/cyclic_adc.toml` that `.ci/run` made in a clean clone
-of commit 0b7e74f, whose mismatch rows draw four fixed-seed samples at
-each corner.
+Every figure comes from transistor-level runs unless it is marked as the
+model's. Where the whole macro runs, the sequencer RTL runs in d_cosim,
+except in the power-down bench, which holds the sequencer as the stock
+flow's synthesised kit cells. The amplifier (amp = ota + cmfb) is drawn
+(section 1.4), and wherever the sign-off simulates it, in the settle, gain,
+loop and model benches and in the whole macro, it is the netlist extracted
+from that layout with its capacitances; the other blocks are schematic
+netlists. A figure marked "extracted" comes from `signoff sim
+signoff/cyclic_adc.toml BENCH --corner C`, one marked "schematic" from the
+same command with `--schematic`. The rows of the whole macro come from the
+sign-off run `signoff run signoff/cyclic_adc.toml` that `.ci/run` made in a
+clean clone of commit 15f53f9, whose mismatch rows draw four fixed-seed
+samples at each corner. The datasheet, doc/datasheet.rst, gathers these
+figures by corner with the main curves.
 
 ### 1.1 Amplifier, schematic and extracted
 
@@ -62,9 +65,12 @@ keeps the schematic with its wire-load estimates (bench loop_schematic):
 | Linearity, worst of 4 mismatch samples after an endpoint fit | at most 3 LSB | 0.86 LSB | 0.83 LSB | 0.00 LSB | convert |
 | Conversion, nominal devices | at most 3 LSB | 0.00 LSB | | | convert |
 | Supply power while converting | at most 200 uW | 133.6 uW | | | convert |
-| Power-down current | at most 5 uA | 0.0028 uA | 0.0015 uA | 0.095 uA | pd |
+| Power-down current, logic as kit cells | at most 5 uA | 0.0041 uA | 0.0032 uA | 0.325 uA | pd |
 | Wake-up error of the first conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | wake |
 | Phase margin, differential loop, schematic with wire-load estimates | at least 60 deg | 88.9 deg | 88.5 deg | 88.3 deg | loop_schematic |
+| Model codes against transistor codes, four held inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model |
+| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 59.72 dB | 60.28 dB | 59.16 dB | model |
+| DNL of the model, code density (stretch) | at most 0.5 LSB | 0.209 LSB | 0.209 LSB | 0.209 LSB | model |
 
 With nominal devices the eight held inputs convert exactly to the codes at
 whose centres they sit (40, 170, 300, 430, 560, 690, 820 and 980), at tt in
@@ -73,9 +79,11 @@ signoff/cyclic_adc.toml convert --corner C --samples 0`. The linearity row
 is the worst of the four mismatch samples after an endpoint fit; an ideal converter reads -0.5 LSB of offset in that
 fit, because it compares code centres with the line through code edges. The
 power-down figure holds the analog blocks, the phase generator and the kit
-buffers of the sequencer outputs; the sequencer itself runs in d_cosim, so
-its leakage is not included yet. The first conversion starts 16.78 to 20.00
-us after PD falls (bench wake). The specification sets the power row at the
+buffers of the sequencer outputs, and the sequencer as the stock flow's
+synthesised kit cells. The kit's SPICE models leak far less than its
+Liberty, which puts the leakage of the same 194 cells at 2.6 uW, 1.3 uA at
+1.95 V, at ff_100C_1v95 (`make leakage`). The first conversion starts 16.78
+to 20.00 us after PD falls (bench wake). The specification sets the power row at the
 typical corner only; at ff_hot the macro draws 226.5 uW with nominal
 devices and 215 to 243 uW in the four samples, and 81.8 uW at ss_cold.
 
@@ -158,25 +166,160 @@ is under 0.15 mV, a tenth of an LSB, and the 40-seed mean is within one
 standard error of zero, so no systematic part shows in these runs. The
 offset is not trimmed.
 
-### 1.6 Run times
+### 1.6 Settling analysis
 
-One nominal convert run takes 560 s of CPU at tt and 630 s at ss_cold on the
-extracted amplifier, against a target of 6 minutes at ss_cold; that
-target is listed as unmet in signoff/pending (design notes, 4.3). The CPU
-times of the long benches in the sign-off run above, where eight runs share
-eight cores, are taken from the "Total analysis time" line of each run
-folder's log:
+The settling tool follows "Calculation of settling time and slew rate of
+two-stage CMOS amplifiers with cascode compensation" (sections 2 to 4).
+Bench settling_tool (`signoff sim signoff/cyclic_adc.toml settling_tool
+--corner C`) finds the amplifier's devices in the extracted netlist by their
+nets, takes their currents and gm at the end of reset, and reads the
+feedback factor and load from a short probe run. From these it predicts the
+cut-off step of the input pair, the slew rate, and the time to settle within
+0.8 mV, and compares them with settle-bench transients at half and twice
+the cut-off step and at the 0.8 V residue. Above the boundary it gives two
+predictions: the article's single exponential (Eq. 51), and slewing down to
+the boundary followed by the small-signal rate beta gm/Cc (design notes,
+6.1). The figures in the following table come from that command on the
+extracted amplifier.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cut-off step (differential input) | 222.0 mV | 169.7 mV | 300.0 mV |
+| Feedback factor, tail current, gm of one input device | 0.448, 12.6 uA, 80.4 uS | 0.450, 8.47 uA, 70.6 uS | 0.435, 19.4 uA, 91.6 uS |
+| Cc and load of one side | 1.57 pF, 1.80 pF | 1.76 pF, 2.02 pF | 1.38 pF, 1.63 pF |
+| Half the cut-off step: predicted, simulated, ratio | 249.8 ns, 250.1 ns, 1.00 | 302.6 ns, 291.0 ns, 1.04 | 210.6 ns, 211.4 ns, 1.00 |
+| Twice the cut-off step, slew then small-signal: predicted, ratio | 343.5 ns, 1.05 | 421.4 ns, 1.00 | 285.7 ns, 0.95 |
+| Twice the cut-off step, article's Eq. 51: predicted, ratio | 452.4 ns, 1.38 | 550.8 ns, 1.31 | 380.3 ns, 1.26 |
+| Twice the cut-off step, simulated | 326.8 ns | 420.2 ns | 300.9 ns |
+| 0.8 V residue, slew then small-signal: predicted, ratio | 318.9 ns, 1.00 | 431.2 ns, 1.02 | 242.8 ns, 0.98 |
+| 0.8 V residue, article's Eq. 51: predicted, ratio | 439.1 ns, 1.38 | 555.4 ns, 1.31 | 353.1 ns, 1.43 |
+| 0.8 V residue, simulated | 318.2 ns | 424.0 ns | 247.5 ns |
+| Slew rate at the 0.8 V residue: predicted, simulated | 7.80, 6.25 V/us | 4.69, 3.76 V/us | 13.49, 10.64 V/us |
+
+Below the boundary and with the slew-then-small-signal model above it,
+every prediction lies within 10% of its transient. The article's single
+exponential reads 26 to 43% long, and the predicted slew rate is 10 to 27%
+high. At tt and ff_hot the step of twice the boundary asks for a residue
+beyond the converter's 0.8 V range (0.99 and 1.38 V), which the amplifier
+still reaches. The bench judges no row and does not run in CI.
+
+### 1.7 Real-number model
+
+model/cyclic_adc_model.sv models the macro in SystemVerilog for the chip's
+simulations. It runs the sequencer RTL itself, and models each amplify half
+as V' = G (V - d Vref/2), reached from reset by slewing at SR until the
+remaining step is SR tau and then exponentially with tau, with both
+comparator thresholds and an input-referred noise for each sample. Bench
+model (a command bench) takes every parameter from block runs at the corner
+on the extracted amplifier: G from the differential loop gain at DC (bench
+loop), SR and tau from the settle bench's record, both thresholds from a
+bisection (benches/threshold.sp) at the output common mode of its own
+transistor conversion, and the noise from the amplifier's .noise in phase A
+above 100 kHz over G with kT/C of 0.97 pF on each side. The noise is an
+estimate, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The bench then converts four held inputs (at the
+centres of codes 75, 390, 645 and 930) on transistors and in the model,
+whose noise is turned off for that comparison because the transient is
+noiseless, and runs the model on a 994.9 Hz sine (163 cycles in 4,096
+conversions, coherent, so no window) and on a code-density ramp of 65,536
+conversions. The figures of the sign-off run are given in the following
+table.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Stage gain G | 1.999986 | 1.999989 | 1.999952 |
+| Slew rate SR, differential output | 6.249 V/us | 3.764 V/us | 10.64 V/us |
+| Settling time constant tau | 42.78 ns | 57.82 ns | 34.16 ns |
+| Thresholds | +/-191.51 mV | +/-180.77 mV | +/-190.34 mV |
+| Output common mode at the strobe | 1.0215 V | 1.0010 V | 1.0480 V |
+| Input-referred noise of each sample, estimate | 308.4 uV | 261.3 uV | 360.3 uV |
+| Code difference against the transistors | 0 LSB | 0 LSB | 0 LSB |
+| SNDR, 994.9 Hz at -0.1 dBFS | 59.72 dB | 60.28 dB | 59.16 dB |
+| DNL | 0.209 LSB | 0.209 LSB | 0.209 LSB |
+
+The DNL comes from 64 conversions for each code with the estimated noise,
+so its counting spread is about 0.1 LSB; the worst code differs from corner
+to corner (119 at tt, 239 at ff_hot), each with 50 hits against a mean of
+63.2.
+
+The planted compensation fault (Cc drawn at a fifth of its area, applied to
+a copy and rebuilt, `signoff sim signoff/cyclic_adc.toml model --corner tt`)
+moves the model at tt as follows: tau from 42.78 to 17.68 ns, SR from 6.25
+to 19.59 V/us, the noise estimate from 308.4 to 460.9 uV, SNDR from 59.71 to
+58.12 dB and DNL from 0.209 to 0.266 LSB, while the code difference against
+the transistors stays 0 LSB. The same fault is caught by stability_cm.
+
+### 1.8 Logic and flow
+
+Bench logic runs two Icarus benches. benches/logic_bench.sv drives the model
+and the sequencer RTL with an ideal stage and checks a ramp of 2,048 held
+inputs from -0.85 to +0.85 V against an ideal quantiser whose edges lie an
+eighth of an LSB low (design notes, 6.2), over-range clipping at both ends,
+VALID every 12 periods and one period wide, the first conversion 16.7 to 20
+us after releases 100 ns before and 20 ns after a CLK fall, PD asserted in
+mid-conversion and released, and the code rebuilt from the raw decisions at
+their strobes. benches/reset_bench.sv starts the sequencer with every signal
+unknown, asserts PD, and counts every output bit that is X or Z with PD high
+and the clock unknown or running, and through the wake-up count and the
+first conversion. The planted logic fault (the new digit subtracted in the
+digit correction, tests/faults/digit_sign.patch) is caught by the logic
+bench.
+
+Bench flow (flow/run.sh) runs the sequencer through the stock
+OpenROAD-flow-scripts on sky130hd, with CORNERS = slow fast (ss_n40C_1v60 and
+ff_n40C_1v95), and times the routed design with OpenSTA at each corner alone,
+with a 5% derate and the 300 kHz clock (flow/sequencer.sdc).
+
+| Figure | Result | Limit |
+|---|---|---|
+| Logic bench failures | 0 | at most 0 |
+| Unknown outputs after PD | 0 | at most 0 |
+| Detailed-route violations | 0 | at most 0 |
+| Worst setup slack, slow and fast corners | 8.44 ns | at least 0 |
+| Worst hold slack, slow and fast corners | 0.16 ns | at least 0 |
+
+The worst setup slack is that of the PD reset tree, which the constraints
+hold to 10 ns; every register-to-register path has most of a period. The
+flow took 226 s in the sign-off run.
+
+The synthesis step of the same flow gives the gate netlist that
+`make rtl` converts into build/rtl/sequencer_gates.spice
+(scripts/verilog_spice.tcl), which the pd bench simulates.
+
+### 1.9 Power-up
+
+Bench power_up (`make power-up`, outside CI) ramps VDD from 0 through 1.62 V
+at 10 us to the corner's supply with PD held at VDD, releases PD 100 ns
+before a CLK fall, and compares the first code with the third of an input at
+the centre of code 960, with the sequencer as kit cells. The first
+conversion starts 16.78 us after the release at both corners, but its code
+is 959 against a settled 961 at ss_cold and 993 against 960 at ff_hot, over
+the 1 LSB that the wake-up row allows after a PD release alone. The runs
+took 3,484 and 3,329 s of CPU. The cause is not found yet, and the case is
+listed in signoff/pending (design notes, 6.7).
+
+### 1.10 Run times
+
+The CPU times of the long benches in the sign-off run of commit 15f53f9,
+where eight runs share eight cores and two power-up runs shared them too,
+are taken from the "Total analysis time" lines of each run folder's logs.
+This host ran the same convert deck about three times slower than the host
+of the earlier sign-off run of commit 0b7e74f, which gave 571 to 768 s for
+each sample.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert, nominal devices | 726 s | | |
-| convert, each of four samples | 571 to 711 s | 648 to 768 s | 700 to 727 s |
-| wake | 433 s | 519 s | 487 s |
+| convert, nominal devices | 1,912 s | | |
+| convert, each of four samples | 1,907 to 2,034 s | 2,161 to 2,194 s | 1,927 to 2,041 s |
+| wake | 1,183 s | 1,332 s | 1,145 s |
+| model, all its ngspice runs | 873 s | 912 s | 756 s |
 
-The whole `.ci/run`, tests and both sign-offs, took 25.7 minutes and 176
-CPU-minutes on 8 cores.
+The whole `.ci/run`, tests and both sign-offs, took 75.1 minutes and 445
+CPU-minutes on 8 cores, against a target of 30 minutes, which is listed as
+unmet in signoff/pending. On the earlier host it took 25.7 minutes and 176
+CPU-minutes before the model, logic and flow benches were added.
 
-### 1.7 Review runs
+### 1.11 Review runs
 
 Benches that serve no row run by hand with `signoff sim
 signoff/cyclic_adc.toml BENCH --corner C`: comparator (thresholds and
@@ -222,10 +365,15 @@ make convert   # one whole conversion run of the macro at tt; prints the eight c
 make test      # tcltest suite, then signoff run on every configuration in signoff/
 ```
 
+`make plots` redraws the datasheet's curves from the run folders of the last
+sign-off run, `make leakage` reports the Liberty leakage of the synthesised
+sequencer at the fast corners, and `make power-up` runs the supply-ramp
+bench at ss_cold and ff_hot (section 1.9).
+
 `make crossings CROSSING_JOBS=4` runs each block's shortest bench at the
 eight crossed corners of doc/crossings.rst, outside CI, in about five minutes
 on 8 cores; `signoff sim signoff/cyclic_adc.toml BENCH --corner C` runs one
-bench at one corner, the review benches of section 1.7 among them.
+bench at one corner, the review benches of section 1.11 among them.
 
 ## 4 Layout of the repository
 
@@ -234,13 +382,15 @@ The repository is organised as shown in the following table.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, each size's reason in a text beside its device |
-| spice/ | hand-written levels above the leaves: mdac, subadc, adc_core, and the d_cosim wrapper of the sequencer |
+| spice/ | hand-written levels above the leaves: mdac, subadc, adc_core, and the sequencer as d_cosim or as kit cells |
 | rtl/ | sequencer in SystemVerilog |
+| model/ | real-number model of the macro and the bench that drives it from a stimulus |
+| flow/ | stock-flow settings, constraints and script of the sequencer, and its timing after routing |
 | layout/ | Magic Tcl script that draws the amplifier (amp = ota + cmfb) |
-| benches/ | ngspice decks and the loop command bench |
-| tcl/ | measurement package `adcmeas` (raw-file reader, settling, endpoint fit) and bench post scripts |
+| benches/ | ngspice decks, the command benches (loop_schematic, settling_tool, model, logic) and the Icarus benches of the logic |
+| tcl/ | measurement package `adcmeas` (raw-file reader, settling, endpoint fit, spectrum, code density, settling analysis, deck builders, flow reports) and bench post scripts |
 | tests/ | tcltest suite, its cases and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossed corners, run by `make crossings` outside CI |
-| scripts/ | set-up of the tools and the writer of the crossings tables |
-| doc/ | design review, design notes, crossed corners and the layout picture with its generator |
+| scripts/ | set-up of the tools, the writer of the crossings tables, the gate-netlist converter and the Liberty leakage report |
+| doc/ | datasheet with its curves and their generator, design review, design notes, crossed corners and the layout picture with its generator |
