@@ -278,9 +278,11 @@ with a 5% derate and the 300 kHz clock (flow/sequencer.sdc).
 | Worst setup slack, slow and fast corners | 8.44 ns | at least 0 |
 | Worst hold slack, slow and fast corners | 0.16 ns | at least 0 |
 
-The worst setup slack is that of the PD reset tree, which the constraints
-hold to 10 ns; every register-to-register path has most of a period. The
-flow took 226 s in the sign-off run.
+At the slow corner the worst setup slack is the PD release into a
+flip-flop, which the constraints hold to 10 ns, and the next is a role
+level against its output delay (15.3 ns). The worst hold slack, 0.16 ns at
+the fast corner, is the synchroniser's second stage. The flow took 226 s in
+the sign-off run.
 
 The synthesis step of the same flow gives the gate netlist that
 `make rtl` converts into build/rtl/sequencer_gates.spice
