@@ -2,9 +2,8 @@
 # leakage.tcl               Liberty power of the sequencer's kit cells
 # ==============================================================================
 
-# Run by OpenSTA (make leakage) with LEAKAGE_LIB and LEAKAGE_NETLIST set. The
-# cells are those of the pd bench: the synthesised netlist and the buf_2 on
-# each level that drives the analog core.
+# The cells are those of the pd bench, so the buf_2 on each level that
+# drives the analog core is added to the synthesised netlist.
 
 read_liberty $::env(LEAKAGE_LIB)
 read_verilog $::env(LEAKAGE_NETLIST)

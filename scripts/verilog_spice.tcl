@@ -3,12 +3,6 @@
 # verilog_spice.tcl         gate-level Verilog to a SPICE subcircuit
 # ==============================================================================
 
-# usage: verilog_spice.tcl NETLIST KIT_SPICE PORTS OUTPUT
-#
-# NETLIST is one flat module of kit cells as Yosys writes it. PORTS lists the
-# module's ports bit by bit (dout[9] ... dout[0]) in the order that the
-# subcircuit must have; VDD and VSS are added at the end.
-
 proc fail {message} {
     puts stderr "verilog_spice: $message"
     exit 1
@@ -152,9 +146,8 @@ proc parse {text} {
                 while 1 {
                     set name [string trimleft [lindex $tokens $index] \\]
                     incr index
-                    if {$word eq "wire" && [dict exists $widths $name]} {
-                        # a port declared again as a wire
-                    } else {
+                    # Yosys declares every port again as a wire
+                    if {$word ne "wire" || ![dict exists $widths $name]} {
                         dict set widths $name [bits $name $msb $lsb]
                     }
                     if {[lindex $tokens $index] eq ","} {
@@ -273,6 +266,8 @@ proc spiceName {net namesName} {
 # Main
 # ------------------------------------------------------------------------------
 
+# The port list gives the module's ports bit by bit (dout[9] ... dout[0]) in
+# the order of the subcircuit's pins, so a wrapper can rely on it.
 if {[llength $argv] != 4} {
     fail "usage: verilog_spice.tcl NETLIST KIT_SPICE PORTS OUTPUT"
 }
