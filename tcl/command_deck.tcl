@@ -15,7 +15,7 @@ namespace eval ::adcmeas::deck {
 # .param line of the deck. The control section and .end are left out for the
 # caller to write.
 proc ::adcmeas::deck::command {text benchDir header netlist {params {}}} {
-    set cells [ReadNetlist $netlist]
+    set cells [Slurp $netlist command]
     set pending [dict create]
     foreach {name value} $params {
         dict set pending [string tolower $name] $value
@@ -145,11 +145,3 @@ proc ::adcmeas::deck::Classify {line} {
     return line
 }
 
-proc ::adcmeas::deck::ReadNetlist {path} {
-    if {[catch {open $path r} channel]} {
-        error "command deck: cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}

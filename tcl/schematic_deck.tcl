@@ -23,7 +23,7 @@ proc ::adcmeas::deck::schematic {text root benchDir header} {
             continue
         }
         if {$kind eq "cell"} {
-            set netlist [Slurp [file join $root build xschem $argument.spice]]
+            set netlist [Slurp [file join $root build xschem $argument.spice] schematic]
             regsub -all -line {^\*\*\.(subckt|ends)} $netlist {.\1} netlist
             regsub -all -line {^\.end\s*$} $netlist {} netlist
             lappend deck $netlist
@@ -61,9 +61,10 @@ proc ::adcmeas::deck::schematic {text root benchDir header} {
     return [join [list {*}$deck ".include $header" {*}$control ".end"] \n]
 }
 
-proc ::adcmeas::deck::Slurp {path} {
+# the text of PATH; a file that cannot be read fails with the builder's name
+proc ::adcmeas::deck::Slurp {path builder} {
     if {[catch {open $path r} channel]} {
-        error "schematic deck: cannot read $path"
+        error "$builder deck: cannot read $path"
     }
     set text [read $channel]
     close $channel

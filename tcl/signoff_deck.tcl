@@ -17,7 +17,7 @@ namespace eval ::adcmeas::deck {
 proc ::adcmeas::deck::signoff {path root header netlist} {
     set state [dict create netlist $netlist root [file normalize $root] \
         deck {} control {} inControl 0 netlistDone 0 depth 0]
-    set lines [split [Slurp $path] \n]
+    set lines [split [Slurp $path signoff] \n]
     dict lappend state deck [lindex $lines 0]
     set state [Inline $state [lrange $lines 1 end] [file dirname [file normalize $path]]]
     if {[llength [dict get $state control]] == 0} {
@@ -52,7 +52,7 @@ proc ::adcmeas::deck::Inline {state lines directory} {
                     error "signoff deck: cannot read $path"
                 }
                 if {[string first $root/ $path] == 0} {
-                    set text [string map [list {$ROOT} $root] [Slurp $path]]
+                    set text [string map [list {$ROOT} $root] [Slurp $path signoff]]
                     dict incr state depth
                     set state [Inline $state [split $text \n] [file dirname $path]]
                     dict incr state depth -1
