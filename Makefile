@@ -148,8 +148,13 @@ $(SYNTH_NETLIST): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
 	    || { tail -20 $(SYNTH_WORK)/synth.log; false; }
 	@test -s $@
 
-build/rtl/sequencer_gates.spice: $(SYNTH_NETLIST) scripts/verilog_spice.tcl
+# the ports that drive MDAC switches, each of which must come from a flip-flop
+CONTROL_PORTS := run track_a sample_a amplify_a dac_pos_a dac_zero_a dac_neg_a \
+    sample_b amplify_b dac_pos_b dac_zero_b dac_neg_b select_input select_input_b
+
+build/rtl/sequencer_gates.spice: $(SYNTH_NETLIST) scripts/verilog_spice.tcl scripts/registered_outputs.tcl
 	tclsh scripts/verilog_spice.tcl $< $(KIT_CELLS) '$(SEQUENCER_PORTS)' $@
+	tclsh scripts/registered_outputs.tcl $@ $(KIT_CELLS) '$(CONTROL_PORTS)' || { rm -f $@; false; }
 
 # Liberty power of the same cells at the fast corners, beside the pd bench
 .PHONY: leakage

@@ -359,3 +359,33 @@ named.
    571 to 768 s in the earlier run of commit 0b7e74f on another host, with
    two power-up runs beside it. The model bench adds 756 to 912 s at each
    corner and the flow 226 s. The 30-minute target is listed as unmet.
+
+6.9 Glitches on the sequencer's control lines
+   The power-up runs of note 6.7 were repeated with the MDAC lines saved:
+   the first and third codes were 961 and 959 at ff_hot, 895 and 1023 at
+   ss_cold, and 962 and 895 at ff_hot with VDD at its final value from the
+   start, while the same ramp with the sequencer in d_cosim gave 960 for
+   every conversion at ff_hot. The synthesised sequencer decoded its
+   outputs from the state registers in gates (the track, sample, amplify
+   and DAC lines as ANDs of the period count and the decision register),
+   and when two state bits changed at one edge the decode put full-swing
+   pulses on sample, amplify and DAC lines that should have stayed low, so
+   an MDAC switch closed for a moment and spoiled a held residue. A
+   d_cosim sequencer changes all its outputs at once, so the convert and
+   wake benches never showed it. Every control output now comes from a
+   flip-flop that loads the roles of the next state, so each changes at
+   the same edge as before: the old and the new RTL gave the same outputs
+   at every one of 5,000 cycles of random decisions with a PD pulse, in
+   Icarus. The make rule of the gate netlist fails when any of the
+   fourteen control outputs is driven by anything but a kit flip-flop or a
+   buffer or inverter of one (scripts/registered_outputs.tcl).
+
+6.10 Unannotated sums of half adders
+   With the registered outputs, the flow bench first failed on two
+   unannotated connected drivers: the synthesised period counter leaves
+   the sum outputs of two half adders on nets with no load, which the
+   router leaves out of the extraction. The timing script now counts an
+   unannotated driver only when its net reaches a load pin or a port, since
+   no timing path runs through the others, and the flow gives 0 route
+   violations, 8.303 ns of setup slack and 0.16 ns of hold slack
+   (``signoff sim signoff/cyclic_adc.toml flow``).

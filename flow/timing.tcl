@@ -21,7 +21,8 @@ set_propagated_clock [all_clocks]
 # ------------------------------------------------------------------------------
 
 # The clock tree's dummy loads and the tie cell's unused output drive no net,
-# so they are the only drivers that the extraction may leave out.
+# and a half adder's unused sum drives a net with no load, so these are the
+# only drivers that the extraction may leave out: no path runs through them.
 sta::with_output_to_variable annotation {
     report_parasitic_annotation -report_unannotated
 }
@@ -31,7 +32,12 @@ foreach line [split $annotation \n] {
     if {$name eq "" || [string match Found* $name]} {
         continue
     }
-    if {[[get_pins $name] net] ne "NULL"} {
+    set net [[get_pins $name] net]
+    if {$net eq "NULL"} {
+        continue
+    }
+    set net [get_nets [get_full_name $net]]
+    if {[llength [get_pins -of_objects $net]] > 1 || [llength [get_ports -quiet -of_objects $net]] > 0} {
         incr missing
     }
 }

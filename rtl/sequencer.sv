@@ -52,7 +52,6 @@ module sequencer #(
     logic signed [SUM_WIDTH-1:0] sum;
     logic signed [1:0]           digit;
     logic signed [SUM_WIDTH-1:0] total;
-    logic [2:0]                  dac;
 
     // -------------------------------------------------------------------------
     // Release synchroniser and wake-up count
@@ -89,14 +88,12 @@ module sequencer #(
             sum       <= '0;
             dout      <= '0;
             valid     <= 1'b0;
-            dac       <= 3'b000;
             raw_high  <= 1'b0;
             raw_low   <= 1'b0;
             raw_valid <= 1'b0;
         end else begin
             valid     <= 1'b0;
             raw_valid <= 1'b0;
-            dac       <= {dec_high, dec_low && !dec_high, !dec_low && !dec_high};
             if (converting && period != 0) begin
                 sum       <= (period == 1) ? SUM_WIDTH'(digit) : (period == LAST) ? '0 : total;
                 raw_high  <= dec_high;
@@ -121,25 +118,49 @@ module sequencer #(
     // Role decode
     // -------------------------------------------------------------------------
 
-    logic odd, busy;
+    // Every control output comes straight from a flip-flop. A decode of the
+    // state in gates glitches when two state bits change at one edge, and a
+    // glitch on a sample or DAC line closes an MDAC switch for a moment and
+    // spoils the held residue (design notes, 6.9). The flip-flops take the
+    // roles of the state that the edge loads, so each output changes at the
+    // same edge as in a plain decode of the state.
 
-    assign odd  = period[0];
-    assign busy = converting && period >= 2;
+    logic       converting_next;
+    logic [3:0] period_next;
+    logic       odd, busy, track;
+    logic [2:0] dac;
 
-    assign run            = busy;
-    assign track_a        = converting && period <= 1;
-    assign amplify_a      = busy && !odd;
-    assign amplify_b      = busy && odd;
-    assign sample_a       = busy && odd && period != LAST;
-    assign sample_b       = busy && !odd;
-    assign select_input   = track_a;
-    assign select_input_b = !track_a;
+    assign converting_next = converting || (sync[1] && wake_count == WAKE_PERIODS - 1);
+    assign period_next     = !converting ? period : (period == LAST) ? '0 : period + 1'b1;
 
-    assign dac_pos_a  = amplify_a && dac[2];
-    assign dac_zero_a = amplify_a && dac[1];
-    assign dac_neg_a  = amplify_a && dac[0];
-    assign dac_pos_b  = amplify_b && dac[2];
-    assign dac_zero_b = amplify_b && dac[1];
-    assign dac_neg_b  = amplify_b && dac[0];
+    assign odd   = period_next[0];
+    assign busy  = converting_next && period_next >= 2;
+    assign track = converting_next && period_next <= 1;
+    assign dac   = {dec_high, dec_low && !dec_high, !dec_low && !dec_high};
+
+    always_ff @(posedge clk or posedge pd)
+        if (pd) begin
+            run            <= 1'b0;
+            track_a        <= 1'b0;
+            amplify_a      <= 1'b0;
+            amplify_b      <= 1'b0;
+            sample_a       <= 1'b0;
+            sample_b       <= 1'b0;
+            select_input   <= 1'b0;
+            select_input_b <= 1'b1;
+            {dac_pos_a, dac_zero_a, dac_neg_a} <= 3'b000;
+            {dac_pos_b, dac_zero_b, dac_neg_b} <= 3'b000;
+        end else begin
+            run            <= busy;
+            track_a        <= track;
+            amplify_a      <= busy && !odd;
+            amplify_b      <= busy && odd;
+            sample_a       <= busy && odd && period_next != LAST;
+            sample_b       <= busy && !odd;
+            select_input   <= track;
+            select_input_b <= !track;
+            {dac_pos_a, dac_zero_a, dac_neg_a} <= (busy && !odd) ? dac : 3'b000;
+            {dac_pos_b, dac_zero_b, dac_neg_b} <= (busy && odd)  ? dac : 3'b000;
+        end
 
 endmodule
