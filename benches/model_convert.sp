@@ -15,6 +15,10 @@ model_convert: whole macro, four held DC inputs for the model
 
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 
+* KLU solves the 3,100 equations of the whole macro about 13% faster than
+* the default sparse solver, with the same codes (design notes, 6.11).
+.option klu
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------

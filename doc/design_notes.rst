@@ -389,3 +389,21 @@ named.
    no timing path runs through the others, and the flow gives 0 route
    violations, 8.303 ns of setup slack and 0.16 ns of hold slack
    (``signoff sim signoff/cyclic_adc.toml flow``).
+
+6.11 Sign-off time: the linear solver
+   A run profile of the first 62 us of the convert deck at tt (one
+   conversion, ``rusage all``) gave 3,146 equations, 9,187 time points of
+   which 2,513 were rejected for truncation error, five Newton iterations
+   for each point, and 71% of the time in device evaluation, 18% in
+   factoring and 6% in solving; nine in ten accepted time points fall in
+   the 100 ns after a CLK edge. Raising the iteration limit changed nothing,
+   and Gear integration took 56% more points. ngspice's KLU solver in
+   place of its default sparse solver took 13% less CPU on the same
+   stretch beside the same load, with the same code and the same point
+   counts. With ``.option klu`` in the convert, wake and model_convert
+   decks, one nominal convert run at tt took 894 s of CPU against 1,375 s
+   before (beside four to six other runs in both cases), wake 669 s and
+   the whole model bench 613 s at tt, with the same codes, power and
+   wake-up figures; the model's thresholds moved from 191.51 to 191.45 mV
+   with the transistor conversion's common mode. The noise analyses keep
+   the default solver, because KLU breaks .noise.
