@@ -15,9 +15,11 @@ model_convert: whole macro, four held DC inputs for the model
 
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 
-* KLU solves the 3,100 equations of the whole macro about 13% faster than
-* the default sparse solver, with the same codes (design notes, 6.11).
-.option klu
+* KLU solves the 3,100 equations of the whole macro faster than the default
+* sparse solver, and bypass skips the evaluation of a device whose terminal
+* voltages moved less than the tolerances, with the same codes (design
+* notes, 6.11).
+.option klu bypass=1
 
 * ------------------------------------------------------------------------------
 * Parameters

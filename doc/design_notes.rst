@@ -406,4 +406,13 @@ named.
    the whole model bench 613 s at tt, with the same codes, power and
    wake-up figures; the model's thresholds moved from 191.51 to 191.45 mV
    with the transistor conversion's common mode. The noise analyses keep
-   the default solver, because KLU breaks .noise.
+   the default solver, because KLU breaks .noise. Device bypass, which
+   reuses a device's last evaluation while its terminal voltages move less
+   than the tolerances, then cut the same tt run to 609 s with the same
+   eight codes and 133.66 against 133.63 uW. With ``.option klu bypass=1``
+   one nominal convert run at ss_cold took 714 s (the eight codes exact,
+   81.79 uW, the mean output common mode 101.78 mV over VCM), wake at
+   ff_hot 413 s (0 LSB, first conversions 16.779 and 19.992 us after the
+   releases) and the model bench at ff_hot 437 s (0 LSB, thresholds
+   +/-190.49 mV against 190.34 before, 59.16 dB, 0.209 LSB), each beside
+   four to five other runs.
