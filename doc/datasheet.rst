@@ -324,7 +324,7 @@ PD high resets every register of the sequencer asynchronously, stops the
 phase generator at its input, opens the threshold ladder and clamps the
 bias, and the macro then draws 0.325 uA at ff_hot with the clock running
 (sign-off, logic as its synthesised kit cells). The Liberty of the same
-cells puts the leakage of its 194 cells at 2.6 uW, 1.3 uA at 1.95 V, at
+cells puts the leakage of its 225 cells at 3.1 uW, 1.6 uA at 1.95 V, at
 ff_100C_1v95 (``make leakage``), far above the kit's SPICE models. Both are
 under the 5 uA limit.
 

@@ -416,3 +416,17 @@ named.
    releases) and the model bench at ff_hot 437 s (0 LSB, thresholds
    +/-190.49 mV against 190.34 before, 59.16 dB, 0.209 LSB), each beside
    four to five other runs.
+
+6.12 Kit flip-flops at the default truncation tolerance
+   With the registered outputs the power-up runs still went wrong, and not
+   the same way twice: at ff_hot the first and third codes were 959 and
+   960 in one run and 959 and 992 in a second run of the same deck with
+   more nodes saved, where the raw decisions of that third conversion give
+   961 and one output bit came out wrong; at ss_cold the wake-up count
+   ended after 13.45 us and the codes were 467 and 703. The convert and
+   wake decks hold a d_cosim device, for which ngspice lowers the
+   truncation tolerance from 7 to 1, but the power-up deck holds only kit
+   cells and ran at 7, where a flip-flop that flips inside a long step can
+   settle wrong. The power-up deck now sets ``trtol=1``, and its settled
+   reference is the second conversion after the release, which starts
+   more than 50 us after the bias has settled, to keep the run short.

@@ -81,7 +81,7 @@ fit, because it compares code centres with the line through code edges. The
 power-down figure holds the analog blocks, the phase generator and the kit
 buffers of the sequencer outputs, and the sequencer as the stock flow's
 synthesised kit cells. The kit's SPICE models leak far less than its
-Liberty, which puts the leakage of the same 194 cells at 2.6 uW, 1.3 uA at
+Liberty, which puts the leakage of the same 225 cells at 3.1 uW, 1.6 uA at
 1.95 V, at ff_100C_1v95 (`make leakage`). The first conversion starts 16.78
 to 20.00 us after PD falls (bench wake). The specification sets the power row at the
 typical corner only; at ff_hot the macro draws 226.5 uW with nominal
