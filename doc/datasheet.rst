@@ -27,7 +27,7 @@ with the amplifier as extracted from its layout and the other blocks as
 schematics with estimated wire loads, and from the real-number model where
 section 8 says so. Each figure gives its source and its run. Sign-off means
 ``signoff run signoff/cyclic_adc.toml`` as ``.ci/run`` made it in a clean
-clone of commit 15f53f9, whose run folders also feed the curves of
+clone of commit aa4306b, whose run folders also feed the curves of
 section 7.
 
 2 Pins
@@ -158,9 +158,9 @@ fixed-seed samples at each corner.
      - sign-off at tt; ``convert --samples 0`` at the others
    * - Code error of eight held inputs after an endpoint fit, worst of four samples
      - at most 3 LSB
-     - 0.86 LSB
+     - 1.00 LSB
      - 0.83 LSB
-     - 0.00 LSB
+     - 0.83 LSB
      - extracted amplifier
      - sign-off
    * - Supply power while converting
@@ -172,9 +172,9 @@ fixed-seed samples at each corner.
      - sign-off at tt; ``convert --samples 0`` at the others
    * - Supply current in power-down, clock running
      - at most 5 uA
-     - 0.0041 uA
-     - 0.0032 uA
-     - 0.325 uA
+     - 0.0045 uA
+     - 0.0035 uA
+     - 0.366 uA
      - schematic, logic as kit cells
      - sign-off
    * - Error of the first conversion after a PD release
@@ -243,7 +243,7 @@ fixed-seed samples at each corner.
    * - SNDR, 994.9 Hz sine at -0.1 dBFS
      - at least 58 dB (stretch)
      - 59.72 dB
-     - 60.28 dB
+     - 60.27 dB
      - 59.16 dB
      - model
      - sign-off
@@ -322,7 +322,7 @@ later digital calibration of the stage gain.
 
 PD high resets every register of the sequencer asynchronously, stops the
 phase generator at its input, opens the threshold ladder and clamps the
-bias, and the macro then draws 0.325 uA at ff_hot with the clock running
+bias, and the macro then draws 0.366 uA at ff_hot with the clock running
 (sign-off, logic as its synthesised kit cells). The Liberty of the same
 cells puts the leakage of its 225 cells at 3.1 uW, 1.6 uA at 1.95 V, at
 ff_100C_1v95 (``make leakage``), far above the kit's SPICE models. Both are
@@ -333,11 +333,11 @@ sequencer counts four periods and starts the first conversion 16.7 to 20 us
 after PD falls, whatever the phase of CLK. The bias starts within
 0.69 us at ss_cold, and the first code is within 0 LSB of a settled
 conversion of the same input at every corner (bench wake, figure 5). PD must
-be held high while VDD ramps. The macro supply ramp (VDD from 0, reaching
-1.62 V at 10 us, PD held high and then released) gives a first code 2 LSB
-from a settled one at ss_cold and 33 LSB at ff_hot (``make power-up``,
-schematic with the extracted amplifier and the logic as kit cells), over
-the 1 LSB that holds after a PD release alone. The cause is not found yet.
+be held high while VDD ramps. After a supply ramp (VDD from 0, reaching
+1.62 V at 10 us, PD held high and then released) the first code is within
+0 LSB of a settled one at ss_cold and at ff_hot (``make power-up`` on
+commit aa4306b, schematic with the extracted amplifier and the logic as
+kit cells).
 
 7 Typical characteristics
 =========================
@@ -410,12 +410,12 @@ table.
      - 34.16 ns
    * - Thresholds
      - +/-191.51 mV
-     - +/-180.77 mV
-     - +/-190.34 mV
+     - +/-180.75 mV
+     - +/-190.49 mV
    * - Output common mode at the strobe
-     - 1.0215 V
-     - 1.0010 V
-     - 1.0480 V
+     - 1.0216 V
+     - 1.0011 V
+     - 1.0481 V
    * - Input-referred noise of each sample, estimate
      - 308.4 uV
      - 261.3 uV
@@ -470,6 +470,8 @@ array. DRC finds no error and LVS matches (``signoff run signoff/amp.toml``).
 The sequencer is synthesised and routed by the stock OpenROAD flow on
 sky130hd (bench flow) and timed after routing at ss_n40C_1v60 and
 ff_n40C_1v95 with a 5% derate and the 300 kHz clock. The route has
-0 violations, the worst setup slack is 8.44 ns and the worst
+0 violations, the worst setup slack is 8.30 ns and the worst
 hold slack 0.16 ns. The self-checking logic bench finds 0
-failures and the reset test 0 unknown outputs after PD.
+failures and the reset test 0 unknown outputs after PD. Every line that
+drives an MDAC switch comes straight from a flip-flop, so no decode glitch
+reaches a switch.

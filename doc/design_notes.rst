@@ -350,8 +350,9 @@ named.
    wrong state, so the bench puts a breakpoint every 0.5 ns where SCLK
    switches. The first conversion then starts 16.78 us after the release at
    both corners, but its code is still 2 LSB from the settled one at
-   ss_cold and 33 LSB at ff_hot (``make power-up``). The cause is not found,
-   and the case is listed in signoff/pending.
+   ss_cold and 33 LSB at ff_hot (``make power-up``). The causes were found
+   later: glitches on the sequencer's control lines (note 6.9) and the
+   deck's truncation tolerance (note 6.12).
 
 6.8 Sign-off time on a slower host
    The sign-off run of commit 15f53f9 took 75.1 minutes on 8 cores, where
@@ -429,4 +430,7 @@ named.
    cells and ran at 7, where a flip-flop that flips inside a long step can
    settle wrong. The power-up deck now sets ``trtol=1``, and its settled
    reference is the second conversion after the release, which starts
-   more than 50 us after the bias has settled, to keep the run short.
+   more than 50 us after the bias has settled, to keep the run short. The
+   first conversion then starts 16.78 us after the release and reads 960
+   against a settled 960 at ss_cold and at ff_hot (``make power-up`` on
+   commit aa4306b, 2,588 and 2,440 s of CPU).

@@ -36,7 +36,7 @@ netlists. A figure marked "extracted" comes from `signoff sim
 signoff/cyclic_adc.toml BENCH --corner C`, one marked "schematic" from the
 same command with `--schematic`. The rows of the whole macro come from the
 sign-off run `signoff run signoff/cyclic_adc.toml` that `.ci/run` made in a
-clean clone of commit 15f53f9, whose mismatch rows draw four fixed-seed
+clean clone of commit aa4306b, whose mismatch rows draw four fixed-seed
 samples at each corner. The datasheet, doc/datasheet.rst, gathers these
 figures by corner with the main curves.
 
@@ -62,14 +62,14 @@ keeps the schematic with its wire-load estimates (bench loop_schematic):
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Bias start-up | at most 20 us | 0.40 us | 0.69 us | 0.27 us | startup |
-| Linearity, worst of 4 mismatch samples after an endpoint fit | at most 3 LSB | 0.86 LSB | 0.83 LSB | 0.00 LSB | convert |
+| Linearity, worst of 4 mismatch samples after an endpoint fit | at most 3 LSB | 1.00 LSB | 0.83 LSB | 0.83 LSB | convert |
 | Conversion, nominal devices | at most 3 LSB | 0.00 LSB | | | convert |
 | Supply power while converting | at most 200 uW | 133.6 uW | | | convert |
-| Power-down current, logic as kit cells | at most 5 uA | 0.0041 uA | 0.0032 uA | 0.325 uA | pd |
+| Power-down current, logic as kit cells | at most 5 uA | 0.0045 uA | 0.0035 uA | 0.366 uA | pd |
 | Wake-up error of the first conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | wake |
 | Phase margin, differential loop, schematic with wire-load estimates | at least 60 deg | 88.9 deg | 88.5 deg | 88.3 deg | loop_schematic |
 | Model codes against transistor codes, four held inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model |
-| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 59.72 dB | 60.28 dB | 59.16 dB | model |
+| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 59.72 dB | 60.27 dB | 59.16 dB | model |
 | DNL of the model, code density (stretch) | at most 0.5 LSB | 0.209 LSB | 0.209 LSB | 0.209 LSB | model |
 
 With nominal devices the eight held inputs convert exactly to the codes at
@@ -98,11 +98,11 @@ runs nominal devices only at tt:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean over the eight conversions, nominal devices | +122.3 mV | +101.8 mV | +148.6 mV |
+| Mean over the eight conversions, nominal devices | +122.4 mV | +101.8 mV | +148.6 mV |
 | Lowest, nominal devices | +52.9 mV | +43.7 mV | +66.2 mV |
-| Highest, nominal devices | +135.4 mV | +112.6 mV | +164.9 mV |
-| Lowest over the four samples | +44.5 mV | +34.9 mV | +57.3 mV |
-| Highest over the four samples | +169.4 mV | +146.5 mV | +199.5 mV |
+| Highest, nominal devices | +135.5 mV | +112.6 mV | +164.9 mV |
+| Lowest over the four samples | +44.8 mV | +34.9 mV | +58.4 mV |
+| Highest over the four samples | +169.8 mV | +146.6 mV | +199.9 mV |
 
 The common mode is not held within 50 mV of VCM, so the comparator bench
 bisects both thresholds at the common modes that the macro really has, from
@@ -139,9 +139,9 @@ SIGNOFF PASS.
 
 ### 1.5 Untrimmed offset
 
-The mismatch samples of the convert bench read offsets of -5.5, +1.5, +10
-and -7.5 LSB at tt and at ss_cold and -5.5, +1.5, +10.5 and -7.5 LSB at
-ff_hot, with gain errors of at most 0.11%. The cause is the amplifier's
+The mismatch samples of the convert bench read offsets of -5.5, +1.5, +10.5
+and -7.5 LSB at tt, -5.5, +1.5, +10 and -7.5 LSB at ss_cold and -5.5, +1.5,
++10.5 and -7.0 LSB at ff_hot, with gain errors of at most 0.11%. The cause is the amplifier's
 input-referred offset. The MDAC resets its top plates to the
 amplifier's input common mode, so the offset is not stored and enters every
 cycle's residue, about twice its value at the converter's input (design
@@ -230,11 +230,11 @@ table.
 | Stage gain G | 1.999986 | 1.999989 | 1.999952 |
 | Slew rate SR, differential output | 6.249 V/us | 3.764 V/us | 10.64 V/us |
 | Settling time constant tau | 42.78 ns | 57.82 ns | 34.16 ns |
-| Thresholds | +/-191.51 mV | +/-180.77 mV | +/-190.34 mV |
-| Output common mode at the strobe | 1.0215 V | 1.0010 V | 1.0480 V |
+| Thresholds | +/-191.51 mV | +/-180.75 mV | +/-190.49 mV |
+| Output common mode at the strobe | 1.0216 V | 1.0011 V | 1.0481 V |
 | Input-referred noise of each sample, estimate | 308.4 uV | 261.3 uV | 360.3 uV |
 | Code difference against the transistors | 0 LSB | 0 LSB | 0 LSB |
-| SNDR, 994.9 Hz at -0.1 dBFS | 59.72 dB | 60.28 dB | 59.16 dB |
+| SNDR, 994.9 Hz at -0.1 dBFS | 59.72 dB | 60.27 dB | 59.16 dB |
 | DNL | 0.209 LSB | 0.209 LSB | 0.209 LSB |
 
 The DNL comes from 64 conversions for each code with the estimated noise,
@@ -275,51 +275,61 @@ with a 5% derate and the 300 kHz clock (flow/sequencer.sdc).
 | Logic bench failures | 0 | at most 0 |
 | Unknown outputs after PD | 0 | at most 0 |
 | Detailed-route violations | 0 | at most 0 |
-| Worst setup slack, slow and fast corners | 8.44 ns | at least 0 |
+| Worst setup slack, slow and fast corners | 8.30 ns | at least 0 |
 | Worst hold slack, slow and fast corners | 0.16 ns | at least 0 |
 
 At the slow corner the worst setup slack is the PD release into a
 flip-flop, which the constraints hold to 10 ns, and the next is a role
-level against its output delay (15.3 ns). The worst hold slack, 0.16 ns at
-the fast corner, is the synchroniser's second stage. The flow took 226 s in
-the sign-off run.
+flip-flop against its output delay (17.1 ns). The worst hold slack, 0.16 ns
+at the fast corner, is the synchroniser's second stage. The flow took 146 s
+in the sign-off run.
 
 The synthesis step of the same flow gives the gate netlist that
 `make rtl` converts into build/rtl/sequencer_gates.spice
-(scripts/verilog_spice.tcl), which the pd bench simulates.
+(scripts/verilog_spice.tcl), which the pd and power_up benches simulate.
+Every one of the fourteen lines that drive MDAC switches comes from a
+flip-flop, because a decode of the state in gates put glitches on sample
+and DAC lines (design notes, 6.9); the same make rule fails when the gate
+netlist drives any of them from other logic (scripts/registered_outputs.tcl).
 
 ### 1.9 Power-up
 
 Bench power_up (`make power-up`, outside CI) ramps VDD from 0 through 1.62 V
 at 10 us to the corner's supply with PD held at VDD, releases PD 100 ns
-before a CLK fall, and compares the first code with the third of an input at
-the centre of code 960, with the sequencer as kit cells. The first
-conversion starts 16.78 us after the release at both corners, but its code
-is 959 against a settled 961 at ss_cold and 993 against 960 at ff_hot, over
-the 1 LSB that the wake-up row allows after a PD release alone. The runs
-took 3,484 and 3,329 s of CPU. The cause is not found yet, and the case is
-listed in signoff/pending (design notes, 6.7).
+before a CLK fall, and compares the first code with the second of an input
+at the centre of code 960, with the sequencer as kit cells. In `make
+power-up` on commit aa4306b the first conversion starts 16.78 us after the
+release at both corners, and its code is 960 against a settled 960 at
+ss_cold and at ff_hot, within the 1 LSB that the wake-up row allows after a
+PD release alone; VALID and the raw strobe stay under 0.44 V while the
+supply ramps. The runs took 2,588 and 2,440 s of CPU. The first power-up
+runs read codes up to 236 LSB off, from two causes: the synthesised
+sequencer decoded its control lines in gates, whose glitches closed MDAC
+switches (design notes, 6.9), and the deck, which holds no d_cosim device,
+ran at ngspice's looser truncation tolerance, where the kit flip-flops
+loaded wrong values (design notes, 6.12).
 
 ### 1.10 Run times
 
-The CPU times of the long benches in the sign-off run of commit 15f53f9,
-where eight runs share eight cores and two power-up runs shared them too,
-are taken from the "Total analysis time" lines of each run folder's logs.
-This host ran the same convert deck about three times slower than the host
-of the earlier sign-off run of commit 0b7e74f, which gave 571 to 768 s for
-each sample.
+The CPU times of the long benches in the sign-off run of commit aa4306b,
+where eight runs shared eight cores with two power-up runs beside them, are
+taken from the "Total analysis time" lines of each run folder's logs. The
+convert, wake and model_convert decks solve with KLU and bypass devices
+whose terminals have not moved (design notes, 6.11); in the sign-off run of
+commit 15f53f9 on the same host, before both, each convert run took 1,907
+to 2,194 s.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert, nominal devices | 1,912 s | | |
-| convert, each of four samples | 1,907 to 2,034 s | 2,161 to 2,194 s | 1,927 to 2,041 s |
-| wake | 1,183 s | 1,332 s | 1,145 s |
-| model, all its ngspice runs | 873 s | 912 s | 756 s |
+| convert, nominal devices | 929 s | | |
+| convert, each of four samples | 964 to 1,031 s | 1,067 to 1,140 s | 945 to 990 s |
+| wake | 541 s | 616 s | 552 s |
+| model, all its ngspice runs | 431 s | 420 s | 370 s |
 
-The whole `.ci/run`, tests and both sign-offs, took 75.1 minutes and 445
+That `.ci/run`, tests and both sign-offs, took 38.7 minutes and 230
 CPU-minutes on 8 cores, against a target of 30 minutes, which is listed as
-unmet in signoff/pending. On the earlier host it took 25.7 minutes and 176
-CPU-minutes before the model, logic and flow benches were added.
+unmet in signoff/pending; the thirteen convert runs alone hold two waves of
+eight cores for about 16 minutes each.
 
 ### 1.11 Review runs
 
