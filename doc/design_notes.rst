@@ -416,7 +416,15 @@ named.
    ff_hot 413 s (0 LSB, first conversions 16.779 and 19.992 us after the
    releases) and the model bench at ff_hot 437 s (0 LSB, thresholds
    +/-190.49 mV against 190.34 before, 59.16 dB, 0.209 LSB), each beside
-   four to five other runs.
+   four to five other runs. A clean clone's ``.ci/run`` then took 38.7
+   minutes and 230 CPU-minutes with two power-up runs beside it (commit
+   aa4306b), and 31.5 minutes and 224 CPU-minutes on a quiet machine
+   (commit 22029e2), with the same figures in both, against 75.1 minutes
+   before. The benches start in the order of the locked rows, so the
+   nominal convert run starts only after the wake and start-up runs and
+   the model bench only when the wake runs end; those two end last, at 28.6
+   and 31.0 minutes into the sign-off. The 30-minute target stays unmet
+   after three attempts.
 
 6.12 Kit flip-flops at the default truncation tolerance
    With the registered outputs the power-up runs still went wrong, and not

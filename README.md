@@ -311,25 +311,32 @@ loaded wrong values (design notes, 6.12).
 
 ### 1.10 Run times
 
-The CPU times of the long benches in the sign-off run of commit aa4306b,
-where eight runs shared eight cores with two power-up runs beside them, are
-taken from the "Total analysis time" lines of each run folder's logs. The
-convert, wake and model_convert decks solve with KLU and bypass devices
-whose terminals have not moved (design notes, 6.11); in the sign-off run of
-commit 15f53f9 on the same host, before both, each convert run took 1,907
-to 2,194 s.
+The CPU times of the long benches in the sign-off run that `.ci/run` made
+in a clean clone of commit 22029e2 on a quiet machine, eight runs sharing
+eight cores, are taken from the "Total analysis time" lines of each run
+folder's logs. Its figures are those of the run of commit aa4306b, which
+differs from it in documents only. The convert, wake and model_convert
+decks solve with KLU and bypass devices whose terminals have not moved
+(design notes, 6.11); in the sign-off run of commit 15f53f9 on the same
+host, before both and with two power-up runs beside it, each convert run
+took 1,907 to 2,194 s.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| convert, nominal devices | 929 s | | |
-| convert, each of four samples | 964 to 1,031 s | 1,067 to 1,140 s | 945 to 990 s |
-| wake | 541 s | 616 s | 552 s |
-| model, all its ngspice runs | 431 s | 420 s | 370 s |
+| convert, nominal devices | 773 s | | |
+| convert, each of four samples | 713 to 778 s | 780 to 897 s | 754 to 821 s |
+| wake | 494 s | 514 s | 494 s |
+| model, all its ngspice runs | 351 s | 391 s | 365 s |
 
-That `.ci/run`, tests and both sign-offs, took 38.7 minutes and 230
+That `.ci/run`, tests and both sign-offs, took 31.5 minutes and 224
 CPU-minutes on 8 cores, against a target of 30 minutes, which is listed as
-unmet in signoff/pending; the thirteen convert runs alone hold two waves of
-eight cores for about 16 minutes each.
+unmet in signoff/pending. The benches start in the order of the locked
+rows: eight of the twelve sample runs hold every core for the first 12 to
+15 minutes and the last four run until 25 to 27 minutes, the nominal convert
+run starts after the wake and start-up rows at 15.6 minutes and ends at
+28.6, and the model bench starts when the wake runs end and ends at 31.0
+minutes. The run of commit aa4306b, with two power-up runs
+beside it, took 38.7 minutes.
 
 ### 1.11 Review runs
 
