@@ -398,7 +398,7 @@ named.
    for each point, and 71% of the time in device evaluation, 18% in
    factoring and 6% in solving; nine in ten accepted time points fall in
    the 100 ns after a CLK edge. Raising the iteration limit changed nothing,
-   and Gear integration took 56% more points. ngspice's KLU solver in
+   and Gear integration took 62% more time points. ngspice's KLU solver in
    place of its default sparse solver took 13% less CPU on the same
    stretch beside the same load, with the same code and the same point
    counts. With ``.option klu`` in the convert, wake and model_convert
