@@ -5,10 +5,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "logic: $message"
-    exit 1
-}
+lappend auto_path [file join $root tcl]
+package require adcmeas 1.0
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup logic
 
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
     fail "SIGNOFF_DIR is not set"

@@ -8,19 +8,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "loop_schematic: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+lappend auto_path [file join $root tcl]
+package require adcmeas 1.0
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup loop_schematic
 
 foreach name {SIGNOFF_HEADER SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -32,9 +23,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_DIR} {
 # Deck
 # ------------------------------------------------------------------------------
 
-lappend auto_path [file join $root tcl]
-package require adcmeas 1.0
-
 set benchDir [file join $root benches]
 if {[catch {
     ::adcmeas::deck::schematic [slurp [file join $benchDir loop.sp]] \
@@ -44,9 +32,7 @@ if {[catch {
 }
 
 set path [file join $env(SIGNOFF_DIR) loop_schematic.sp]
-set channel [open $path w]
-puts $channel $deck
-close $channel
+spill $path $deck
 
 # ------------------------------------------------------------------------------
 # Run
@@ -58,9 +44,7 @@ if {[catch {exec ngspice -b $path 2>@1} output]} {
         fail "ngspice failed: [string range $output end-400 end]"
     }
 }
-set log [open [file join $env(SIGNOFF_DIR) loop_schematic.log] w]
-puts $log $output
-close $log
+spill [file join $env(SIGNOFF_DIR) loop_schematic.log] $output
 
 set found [regexp -all -inline -line {^\s*pm_deg\s*=\s*(\S+)} $output]
 if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {

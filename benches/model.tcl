@@ -18,25 +18,8 @@ set rampFrom      -0.81
 set rampTo        0.81
 set seed          1
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup model
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
     if {![info exists env($name)] || $env($name) eq ""} {

@@ -28,33 +28,16 @@ set cell      amp
 # share of the boundary taken by the input step of each run
 set shares {half 0.5 double 2.0}
 
-proc fail {message} {
-    puts stderr "settling_tool: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc writeText {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup settling_tool
 
 # Runs one deck in the run folder; any error line or exit status fails
 proc simulate {name deck} {
     global env
     set path [file join $env(SIGNOFF_DIR) $name.sp]
-    writeText $path $deck
+    spill $path $deck
     set status [catch {exec ngspice -b $path 2>@1} output]
-    writeText [file join $env(SIGNOFF_DIR) $name.log] $output
+    spill [file join $env(SIGNOFF_DIR) $name.log] $output
     if {$status} {
         fail "ngspice failed on $name.sp: [string range $output end-400 end]"
     }

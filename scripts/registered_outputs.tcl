@@ -11,20 +11,10 @@
 # inputs change at one edge, and the sequencer's ports close MDAC switches
 # (design notes, 6.9).
 
-proc fail {message} {
-    puts stderr "registered_outputs: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-    return $text
-}
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require adcmeas 1.0
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup registered_outputs
 
 if {[llength $argv] != 3} {
     fail "usage: registered_outputs.tcl NETLIST KIT 'PORT ...'"
@@ -35,19 +25,15 @@ lassign $argv netlistPath kitPath ports
 # Kit cells: pins in order; the pins after VPWR are outputs
 # ------------------------------------------------------------------------------
 
-set pins [dict create]
-foreach line [split [slurp $kitPath] \n] {
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell list]} {
-        dict set pins $cell [regexp -all -inline {\S+} $list]
-    }
-}
+set pins [::adcmeas::script::subcktPins [slurp $kitPath]]
 
 # ------------------------------------------------------------------------------
 # Drivers: net to {instance cell input-net}
 # ------------------------------------------------------------------------------
 
 set drivers [dict create]
-foreach line [split [slurp $netlistPath] \n] {
+regsub -all {\n\+} [slurp $netlistPath] { } netlist
+foreach line [split $netlist \n] {
     if {![regexp -nocase {^x} $line]} {
         continue
     }

@@ -3,35 +3,10 @@
 # verilog_spice.tcl         gate-level Verilog to a SPICE subcircuit
 # ==============================================================================
 
-proc fail {message} {
-    puts stderr "verilog_spice: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ------------------------------------------------------------------------------
-# Kit cells
-# ------------------------------------------------------------------------------
-
-# port order of every .subckt in the kit's file, continuation lines joined
-proc kitPorts {text} {
-    set ports [dict create]
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> name pins]} {
-            dict set ports $name [regexp -all -inline {\S+} $pins]
-        }
-    }
-    return $ports
-}
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require adcmeas 1.0
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup verilog_spice
 
 # ------------------------------------------------------------------------------
 # Verilog
@@ -273,7 +248,7 @@ if {[llength $argv] != 4} {
 }
 lassign $argv netlistPath kitPath order outputPath
 
-set kit [kitPorts [slurp $kitPath]]
+set kit [::adcmeas::script::subcktPins [slurp $kitPath]]
 if {[dict size $kit] == 0} {
     fail "no .subckt in $kitPath"
 }

@@ -9,10 +9,8 @@ package require adcmeas 1.0
 set count 8
 set lsb   [expr {1.6 / 1024}]
 
-proc fail {message} {
-    puts stderr "convert_post: $message"
-    exit 1
-}
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup convert_post
 
 # ------------------------------------------------------------------------------
 # Codes and inputs from the run log

@@ -6,19 +6,8 @@
 lappend auto_path [file dirname [file normalize [info script]]]
 package require adcmeas 1.0
 
-proc fail {message} {
-    puts stderr "flow_post: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup flow_post
 
 if {[llength $argv] < 3} {
     fail "usage: flow_post.tcl DRC_REPORT ROUTE_METRICS TIMING_REPORT..."

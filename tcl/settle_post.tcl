@@ -17,10 +17,8 @@ package require adcmeas 1.0
 set band 0.8e-3
 set numberPattern {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
-proc fail {message} {
-    puts stderr "settle_post: $message"
-    exit 1
-}
+namespace import ::adcmeas::script::*
+::adcmeas::script::setup settle_post
 
 proc readText {path} {
     set channel [open $path r]
