@@ -325,7 +325,7 @@ phase generator at its input, opens the threshold ladder and clamps the
 bias, and the macro then draws 0.366 uA at ff_hot with the clock running
 (sign-off, logic as its synthesised kit cells). The Liberty of the same
 cells puts the leakage of its 225 cells at 3.1 uW, 1.6 uA at 1.95 V, at
-ff_100C_1v95 (``make leakage``), far above the kit's SPICE models. Both are
+ff_100C_1v95 (``make leakage`` on commit aa4306b), far above the kit's SPICE models. Both are
 under the 5 uA limit.
 
 A release of PD is synchronised to CLK by two registers, after which the

@@ -82,7 +82,8 @@ power-down figure holds the analog blocks, the phase generator and the kit
 buffers of the sequencer outputs, and the sequencer as the stock flow's
 synthesised kit cells. The kit's SPICE models leak far less than its
 Liberty, which puts the leakage of the same 225 cells at 3.1 uW, 1.6 uA at
-1.95 V, at ff_100C_1v95 (`make leakage`). The first conversion starts 16.78
+1.95 V, at ff_100C_1v95 (`make leakage` on commit aa4306b, from the kit's
+Liberty files for the synthesised netlist). The first conversion starts 16.78
 to 20.00 us after PD falls (bench wake). The specification sets the power row at the
 typical corner only; at ff_hot the macro draws 226.5 uW with nominal
 devices and 215 to 243 uW in the four samples, and 81.8 uW at ss_cold.
@@ -297,8 +298,9 @@ netlist drives any of them from other logic (scripts/registered_outputs.tcl).
 Bench power_up (`make power-up`, outside CI) ramps VDD from 0 through 1.62 V
 at 10 us to the corner's supply with PD held at VDD, releases PD 100 ns
 before a CLK fall, and compares the first code with the second of an input
-at the centre of code 960, with the sequencer as kit cells. In `make
-power-up` on commit aa4306b the first conversion starts 16.78 us after the
+at the centre of code 960, with the sequencer as kit cells, the amplifier
+extracted and the other blocks as schematics. In `make power-up` on commit
+aa4306b the first conversion starts 16.78 us after the
 release at both corners, and its code is 960 against a settled 960 at
 ss_cold and at ff_hot, within the 1 LSB that the wake-up row allows after a
 PD release alone; VALID and the raw strobe stay under 0.44 V while the
