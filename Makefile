@@ -219,6 +219,8 @@ unit:
 
 test: build
 	tclsh tests/all.tcl
+	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
+	@test -f signoff/pending && { grep -v -e '^#' -e '^$$' signoff/pending || echo '(none)'; }
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

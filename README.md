@@ -338,7 +338,8 @@ rows: eight of the twelve sample runs hold every core for the first 12 to
 run starts after the wake and start-up rows at 15.6 minutes and ends at
 28.6, and the model bench starts when the wake runs end and ends at 31.0
 minutes. The run of commit aa4306b, with two power-up runs
-beside it, took 38.7 minutes.
+beside it, took 38.7 minutes, and that of commit 078c085, on a quiet
+machine with the same figures, 33.5 minutes.
 
 ### 1.11 Review runs
 
