@@ -287,12 +287,6 @@ proc writeSettleRaw {directory times {stopIndex end} {cut 0} {ring 0.0}} {
     close $channel
 }
 
-proc writeText {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
 # Runs the script with SIGNOFF_DIR set and SETTLE_T0 as given, and returns
 # its exit status and output
 proc runPost {directory {start ""}} {
@@ -340,7 +334,7 @@ proc postDir {name} {
 test settle-5.1 {settle_post figures with settle.t0} -body {
     set directory [postDir post_file]
     writeSettleRaw $directory $postTimes
-    writeText [file join $directory settle.t0] 5e-07
+    ::adcmeas::script::spill [file join $directory settle.t0] 5e-07
     lassign [runPost $directory] status output
     list $status [near [figure $output time_us] [expr {$postTime * 1e6}] 0.01] \
         [near [figure $output slew_v_per_us] 2.0 0.02] \
@@ -351,7 +345,7 @@ test settle-5.1 {settle_post figures with settle.t0} -body {
 test settle-5.2 {settle_post takes T0 from run.log} -body {
     set directory [postDir post_log]
     writeSettleRaw $directory $postTimes
-    writeText [file join $directory run.log] "Circuit: settle\nphase_a_start       =  5.000000e-07\nend"
+    ::adcmeas::script::spill [file join $directory run.log] "Circuit: settle\nphase_a_start       =  5.000000e-07\nend"
     lassign [runPost $directory] status output
     list $status [near [figure $output time_us] [expr {$postTime * 1e6}] 0.01]
 } -result {0 1}
@@ -359,7 +353,7 @@ test settle-5.2 {settle_post takes T0 from run.log} -body {
 test settle-5.3 {settle_post takes T0 from SETTLE_T0 first} -body {
     set directory [postDir post_env]
     writeSettleRaw $directory $postTimes
-    writeText [file join $directory settle.t0] 1e-07
+    ::adcmeas::script::spill [file join $directory settle.t0] 1e-07
     lassign [runPost $directory 5e-7] status output
     list $status [near [figure $output time_us] [expr {$postTime * 1e6}] 0.01]
 } -result {0 1}
@@ -367,21 +361,21 @@ test settle-5.3 {settle_post takes T0 from SETTLE_T0 first} -body {
 test settle-5.4 {settle_post without a raw file} -body {
     set directory [postDir post_missing]
     file mkdir $directory
-    writeText [file join $directory settle.t0] 5e-07
+    ::adcmeas::script::spill [file join $directory settle.t0] 5e-07
     runPost $directory
 } -match glob -result {1 {*cannot read*settle.raw*}}
 
 test settle-5.5 {settle_post with a truncated raw file} -body {
     set directory [postDir post_truncated]
     writeSettleRaw $directory $postTimes end 100
-    writeText [file join $directory settle.t0] 5e-07
+    ::adcmeas::script::spill [file join $directory settle.t0] 5e-07
     runPost $directory
 } -match glob -result {1 {*truncated*}}
 
 test settle-5.6 {settle_post on a record that ends while slewing} -body {
     set directory [postDir post_slewing]
     writeSettleRaw $directory $postTimes 700
-    writeText [file join $directory settle.t0] 5e-07
+    ::adcmeas::script::spill [file join $directory settle.t0] 5e-07
     lindex [runPost $directory] 0
 } -result 1
 
@@ -398,7 +392,7 @@ test settle-5.8 {settle_post without SIGNOFF_DIR} -body {
 test settle-5.9 {settle_post with a start time outside the record} -body {
     set directory [postDir post_late_start]
     writeSettleRaw $directory $postTimes
-    writeText [file join $directory settle.t0] 0.5
+    ::adcmeas::script::spill [file join $directory settle.t0] 0.5
     runPost $directory
 } -match glob -result {1 {*outside the record*}}
 
@@ -453,7 +447,7 @@ test settle-6.4 {slew after a held jump} -body {
 test settle-6.5 {settle_post figures behind a feedthrough ring} -body {
     set directory [postDir post_ring]
     writeSettleRaw $directory $postTimes end 0 0.05
-    writeText [file join $directory settle.t0] 5e-07
+    ::adcmeas::script::spill [file join $directory settle.t0] 5e-07
     lassign [runPost $directory] status output
     list $status [near [figure $output slew_v_per_us] 2.0 0.05] \
         [near [figure $output tau_ns] 60.0 0.05] \
