@@ -544,10 +544,12 @@ foreach item $tracks {
 # outputs off RBN and RBP, which join CMS in phase A and would add to the
 # sense capacitors.
 
-# nets that need a spine
+# track levels of each net, and the nets that need a spine
+set levels_of [dict create]
 set spined {}
 dict for {net points} $spans {
     set levels [lsort -unique -real [lmap {ty sx} $points {set ty}]]
+    dict set levels_of $net $levels
     if {[llength $levels] > 1 || $net in $ports || $net eq "CMS"} {
         lappend spined $net
     }
@@ -573,11 +575,8 @@ set right_x [expr {$x_max + 1.2}]
 foreach slot $slots {
     lassign $slot left right
     set ends {}
-    set reach [dict create]
     foreach net [lsort -unique $slot] {
-        set levels [lsort -unique -real [lmap {ty sx} [dict get $spans $net] {set ty}]]
-        dict set reach $net $levels
-        foreach ty $levels {
+        foreach ty [dict get $levels_of $net] {
             lappend ends {*}[channel_of $ty]
         }
     }
@@ -585,7 +584,7 @@ foreach slot $slots {
     set y2 [expr {max([tcl::mathfunc::max {*}$ends], $y1 + 0.3)}]
     foreach net [list $left $right] sx [list $left_x $right_x] {
         rect metal3 [expr {$sx - 0.19}] [expr {$y1 - 0.19}] [expr {$sx + 0.19}] [expr {$y2 + 0.19}]
-        foreach ty [dict get $reach $net] {
+        foreach ty [dict get $levels_of $net] {
             square via2 $sx $ty 0.14
             dict lappend spans $net $ty $sx
         }
