@@ -116,94 +116,81 @@ foreach pass 1 2 3
   set cmh = $cmhighs[$pass]
 
   * Bisection on the differential input of each group, 14 steps from a
-  * 350 mV bracket, first for the high thresholds, then for the low ones. A
-  * decision is read after the second strobe. Shell variables carry the
-  * state because each run opens a new plot.
-  set lo1 = 0.05
-  set hi1 = 0.4
-  set lo2 = 0.05
-  set hi2 = 0.4
-  repeat 14
-    let m = 0.5*($lo1 + $hi1)
-    let v = $cml + 0.5*m
-    alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
-    alter vg1n dc = $cml - 0.5*$&m
-    set m1 = "$&m"
-    let m = 0.5*($lo2 + $hi2)
-    alter vg2p dc = $cmh + 0.5*$&m
-    alter vg2n dc = $cmh - 0.5*$&m
-    set m2 = "$&m"
-    tran 0.1n 1.7u 0 5n
-    let last  = length(time) - 1
-    let vhalf = 0.5*v(vdd)[0]
-    if v(dh1)[last] gt vhalf
-      set hi1 = "$m1"
+  * 350 mV bracket, first for the high thresholds on the high comparators,
+  * then for the low ones on the low comparators. A decision is read after
+  * the second strobe, sign 1 for the high thresholds and -1 for the low.
+  * Shell variables carry the state because each run opens a new plot.
+  foreach sign 1 -1
+    if $sign gt 0
+      set lo1 = 0.05
+      set hi1 = 0.4
+      set out1 = dh1
+      set out2 = dh2
     else
-      set lo1 = "$m1"
+      set lo1 = -0.4
+      set hi1 = -0.05
+      set out1 = dl1
+      set out2 = dl2
     end
-    if v(dh2)[last] gt vhalf
-      set hi2 = "$m2"
+    set lo2 = $lo1
+    set hi2 = $hi1
+    repeat 14
+      let m = 0.5*($lo1 + $hi1)
+      let v = $cml + 0.5*m
+      alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
+      alter vg1n dc = $cml - 0.5*$&m
+      set m1 = "$&m"
+      let m = 0.5*($lo2 + $hi2)
+      alter vg2p dc = $cmh + 0.5*$&m
+      alter vg2n dc = $cmh - 0.5*$&m
+      set m2 = "$&m"
+      tran 0.1n 1.7u 0 5n
+      let last  = length(time) - 1
+      let vhalf = 0.5*v(vdd)[0]
+      if v($out1)[last] gt vhalf
+        set hi1 = "$m1"
+      else
+        set lo1 = "$m1"
+      end
+      if v($out2)[last] gt vhalf
+        set hi2 = "$m2"
+      else
+        set lo2 = "$m2"
+      end
+      if $sign gt 0
+        let tap_diff_mv = (v(thp1)[last] - v(thn1)[last])*1e3
+        set tapdiff = "$&tap_diff_mv"
+      end
+      destroy $curplot
+    end
+    let thr1 = 500*($lo1 + $hi1)
+    let thr2 = 500*($lo2 + $hi2)
+    if $sign gt 0
+      set thh1_$pass = "$&thr1"
+      set thh2_$pass = "$&thr2"
     else
-      set lo2 = "$m2"
+      set thl1_$pass = "$&thr1"
+      set thl2_$pass = "$&thr2"
     end
-    let tap_diff_mv = (v(thp1)[last] - v(thn1)[last])*1e3
-    set tapdiff = "$&tap_diff_mv"
-    destroy $curplot
-  end
-  let thr = 500*($lo1 + $hi1)
-  set thh1_$pass = "$&thr"
-  let thr = 500*($lo2 + $hi2)
-  set thh2_$pass = "$&thr"
 
-  * decision time 1 mV either side of the high threshold at 0.85 V, input
-  * moved in precharge
-  if $pass eq 1
-    let vpl = $cml + 0.25*($lo1 + $hi1) - 1e-3
-    let vph = $cml + 0.25*($lo1 + $hi1) + 1e-3
-    alter @vg1p[pulse] = [ $&vpl $&vph 1e-6 2e-9 2e-9 998e-9 2e-6 ]
-    alter vg1n dc = $cml - 0.25*($lo1 + $hi1)
-    tran 0.1n 3u 0 5n
-    let vhalf = 0.5*v(vdd)[0]
-    meas tran tdec_rise trig v(strb1) val=$&vhalf rise=2 targ v(dh1) val=$&vhalf rise=1 td=1.2u
-    meas tran tdec_fall trig v(strb1) val=$&vhalf rise=3 targ v(dh1) val=$&vhalf fall=1 td=2.2u
-    let tdec = 1e9*((tdec_rise gt tdec_fall)*tdec_rise + (tdec_rise le tdec_fall)*tdec_fall)
-    set tdec = "$&tdec"
-    destroy $curplot
-  end
-
-  set lo1 = -0.4
-  set hi1 = -0.05
-  set lo2 = -0.4
-  set hi2 = -0.05
-  repeat 14
-    let m = 0.5*($lo1 + $hi1)
-    let v = $cml + 0.5*m
-    alter @vg1p[pulse] = [ $&v $&v 1e-6 2e-9 2e-9 998e-9 2e-6 ]
-    alter vg1n dc = $cml - 0.5*$&m
-    set m1 = "$&m"
-    let m = 0.5*($lo2 + $hi2)
-    alter vg2p dc = $cmh + 0.5*$&m
-    alter vg2n dc = $cmh - 0.5*$&m
-    set m2 = "$&m"
-    tran 0.1n 1.7u 0 5n
-    let last  = length(time) - 1
-    let vhalf = 0.5*v(vdd)[0]
-    if v(dl1)[last] gt vhalf
-      set hi1 = "$m1"
-    else
-      set lo1 = "$m1"
+    * decision time 1 mV either side of the high threshold at 0.85 V, input
+    * moved in precharge
+    if $pass eq 1
+      if $sign gt 0
+        let vpl = $cml + 0.25*($lo1 + $hi1) - 1e-3
+        let vph = $cml + 0.25*($lo1 + $hi1) + 1e-3
+        alter @vg1p[pulse] = [ $&vpl $&vph 1e-6 2e-9 2e-9 998e-9 2e-6 ]
+        alter vg1n dc = $cml - 0.25*($lo1 + $hi1)
+        tran 0.1n 3u 0 5n
+        let vhalf = 0.5*v(vdd)[0]
+        meas tran tdec_rise trig v(strb1) val=$&vhalf rise=2 targ v(dh1) val=$&vhalf rise=1 td=1.2u
+        meas tran tdec_fall trig v(strb1) val=$&vhalf rise=3 targ v(dh1) val=$&vhalf fall=1 td=2.2u
+        let tdec = 1e9*((tdec_rise gt tdec_fall)*tdec_rise + (tdec_rise le tdec_fall)*tdec_fall)
+        set tdec = "$&tdec"
+        destroy $curplot
+      end
     end
-    if v(dl2)[last] gt vhalf
-      set hi2 = "$m2"
-    else
-      set lo2 = "$m2"
-    end
-    destroy $curplot
   end
-  let thr = 500*($lo1 + $hi1)
-  set thl1_$pass = "$&thr"
-  let thr = 500*($lo2 + $hi2)
-  set thl2_$pass = "$&thr"
 end
 
 let thr_high_mv_cm085 = $thh1_1
