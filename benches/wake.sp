@@ -43,10 +43,8 @@ wake: first conversion after a PD release against a settled one
 .param release_b = {fall + 22*period + 20n}
 
 * first conversion 16.7 to 20 us after release, its VALID one conversion
-* later; the settled reference is the second conversion after release B,
-* which starts 60 us after the release, when the bias line has been within
-* 1% of its level since 0.5 us after it (design notes, 6.13)
-.param stop     = {release_b + 20u + 2*spacing + 2u}
+* later; the settled reference is the third conversion after release B
+.param stop     = {release_b + 20u + 3*spacing + 2u}
 
 * a held input at the centre of code 960, which leaves large residues
 .param vin = {(960 - 511.5)*lsb}
@@ -84,11 +82,11 @@ set num_threads=1
 * steps of up to 1 us between clock edges
 tran 100n $&stop 0 1u
 
-* codes 1 us after the first VALID from each release, and after the second
+* codes 1 us after the first VALID from each release, and after the third
 * from release B; a missing VALID fails the measure and the run
 meas tran valid_a when v(valid)=0.9 rise=1 from=$&release_a
 meas tran valid_b when v(valid)=0.9 rise=1 from=$&release_b
-meas tran valid_ref when v(valid)=0.9 rise=2 from=$&release_b
+meas tran valid_ref when v(valid)=0.9 rise=3 from=$&release_b
 let times = vector(3)
 let times[0] = valid_a + 1u
 let times[1] = valid_b + 1u

@@ -442,22 +442,3 @@ named.
    first conversion then starts 16.78 us after the release and reads 960
    against a settled 960 at ss_cold and at ff_hot (``make power-up`` on
    commit aa4306b, 2,588 and 2,440 s of CPU).
-
-6.13 Sign-off time: the wake reference
-   The wake bench took its settled reference from the third conversion
-   after release B, so each run went on 40 us of circuit time past the
-   second conversion, and the model bench, which starts only when the
-   wake runs end, ended last in the sign-off. The deck with the third
-   conversion read as well (``signoff sim signoff/cyclic_adc.toml wake
-   --corner C`` on a copy of commit babc440 with the reference at the second
-   conversion and a fourth code read at the third) gave 960 for the first
-   conversion after each release and for the second and third after
-   release B at tt, ss_cold and ff_hot; the second of them starts 60 us
-   after the release, and the bias line was within 1% of its level 0.21 to
-   0.46 us after it. The reference is now the second conversion after
-   release B, as in the power-up deck, and the run stops 40 us earlier:
-   at ss_cold it took 231 s of CPU against 329 s for the copy that ran on
-   to the third, each beside two to four other runs, with the same codes.
-   A clean clone's ``.ci/run`` had taken 29.7 minutes (1,780 s) on the
-   landing machine for commit babc440, against 31.5 minutes at best on
-   this host.
