@@ -155,7 +155,7 @@ fixed-seed samples at each corner.
      - 0 LSB
      - 0 LSB
      - extracted amplifier
-     - sign-off at tt; ``convert --samples 0`` at the others
+     - sign-off at tt; ``convert --samples 0`` on commit 7025f83 at the others
    * - Code error of eight held inputs after an endpoint fit, worst of four samples
      - at most 3 LSB
      - 1.00 LSB
@@ -167,9 +167,9 @@ fixed-seed samples at each corner.
      - at most 200 uW
      - 133.6 uW
      - 81.8 uW
-     - 226.5 uW
+     - 226.6 uW
      - extracted amplifier
-     - sign-off at tt; ``convert --samples 0`` at the others
+     - sign-off at tt; ``convert --samples 0`` on commit 7025f83 at the others
    * - Supply current in power-down, clock running
      - at most 5 uA
      - 0.0045 uA

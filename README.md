@@ -85,8 +85,10 @@ Liberty, which puts the leakage of the same 225 cells at 3.1 uW, 1.6 uA at
 1.95 V, at ff_100C_1v95 (`make leakage` on commit aa4306b, from the kit's
 Liberty files for the synthesised netlist). The first conversion starts 16.78
 to 20.00 us after PD falls (bench wake). The specification sets the power row at the
-typical corner only; at ff_hot the macro draws 226.5 uW with nominal
-devices and 215 to 243 uW in the four samples, and 81.8 uW at ss_cold.
+typical corner only; at ff_hot the macro draws 226.6 uW with nominal
+devices and 215 to 243 uW in the four samples, and 81.8 uW at ss_cold
+(nominal devices from `signoff sim signoff/cyclic_adc.toml convert --corner C
+--samples 0` on commit 7025f83, samples from the sign-off run).
 
 ### 1.3 Output common mode and the comparators
 
@@ -94,14 +96,14 @@ The convert bench prints the amplifier's output common mode, less VCM, 2 ns
 before each rising CLK edge while a conversion runs, which is where the
 comparators strobe. The samples and the nominal figures at tt come from the
 sign-off run; the nominal figures at ss_cold and ff_hot from `signoff sim
-signoff/cyclic_adc.toml convert --corner C --samples 0`, because the sign-off
-runs nominal devices only at tt:
+signoff/cyclic_adc.toml convert --corner C --samples 0` on commit 7025f83,
+because the sign-off runs nominal devices only at tt:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean over the eight conversions, nominal devices | +122.4 mV | +101.8 mV | +148.6 mV |
-| Lowest, nominal devices | +52.9 mV | +43.7 mV | +66.2 mV |
-| Highest, nominal devices | +135.5 mV | +112.6 mV | +164.9 mV |
+| Mean over the eight conversions, nominal devices | +122.4 mV | +101.8 mV | +149.3 mV |
+| Lowest, nominal devices | +52.9 mV | +43.8 mV | +66.2 mV |
+| Highest, nominal devices | +135.5 mV | +112.6 mV | +165.9 mV |
 | Lowest over the four samples | +44.8 mV | +34.9 mV | +58.4 mV |
 | Highest over the four samples | +169.8 mV | +146.6 mV | +199.9 mV |
 
