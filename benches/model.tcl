@@ -28,12 +28,13 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
 }
 set runDir $env(SIGNOFF_DIR)
 
-# Runs a bench deck of the project on the sign-off's netlists in a folder of
-# its own, with the .param lines of OVERRIDES replaced, and returns the output.
-proc runDeck {name {overrides {}}} {
+# Starts a bench deck of the project on the sign-off's netlists in FOLDER of
+# the run folder, with the .param lines of OVERRIDES replaced, and returns the
+# run: the deck's name, its folder and the pipe of its ngspice process.
+proc startDeck {name folder {overrides {}}} {
     global root runDir env
-    set folder [file join $runDir $name]
-    file mkdir $folder
+    set path [file join $runDir $folder]
+    file mkdir $path
     if {[catch {
         ::adcmeas::deck::signoff [file join $root benches $name.sp] $root \
             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
@@ -45,15 +46,31 @@ proc runDeck {name {overrides {}}} {
             fail "$name.sp sets no parameter $parameter"
         }
     }
-    spill [file join $folder $name.sp] $deck
-    cd $folder
-    set status [catch {exec ngspice -b $name.sp < /dev/null 2>@1} output]
+    spill [file join $path $name.sp] $deck
+    # the shell writes ngspice's output to the log and exits with its status,
+    # which close then reports
+    cd $path
+    set pipe [open [list |sh -c {ngspice -b "$1" < /dev/null > "$2" 2>&1} \
+        sh $name.sp $name.log] r]
     cd $runDir
-    spill [file join $folder $name.log] $output
+    return [list $name $path $pipe]
+}
+
+# Waits for a run that startDeck started to end, and returns its output
+proc finishDeck {run} {
+    lassign $run name path pipe
+    set status [catch {close $pipe}]
+    set log [file join $path $name.log]
+    set output [slurp $log]
     if {$status || [regexp -line -nocase {^\s*error|error:} $output]} {
-        fail "ngspice failed on $name.sp, see [file join $folder $name.log]"
+        fail "ngspice failed on $name.sp, see $log"
     }
     return $output
+}
+
+# Runs a bench deck in a folder of its own name, and returns the output
+proc runDeck {name {overrides {}}} {
+    return [finishDeck [startDeck $name $name $overrides]]
 }
 
 # the last "NAME = number" line of an output
@@ -68,6 +85,13 @@ proc figure {output name} {
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
+
+# The transistor conversion needs none of the block runs, so its two pairs of
+# held inputs start first, one ngspice run each, and run beside them.
+set pairs {}
+foreach pair {0 1} {
+    lappend pairs [startDeck model_convert model_convert_$pair [list pair $pair]]
+}
 
 # slew rate and time constant of one amplify phase
 runDeck settle
@@ -101,16 +125,22 @@ set noise [expr {sqrt(($outputNoise / $stageGain) ** 2 + 2.0 * $boltzmann * $kel
 # Transistor conversion
 # ------------------------------------------------------------------------------
 
-set converted [runDeck model_convert]
 set inputs {}
 set transistorCodes {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend inputs [figure $converted vin$k]
-    lappend transistorCodes [expr {round([figure $converted code$k])}]
+set commonSum 0.0
+foreach run $pairs {
+    set converted [finishDeck $run]
+    for {set k 0} {$k < 2} {incr k} {
+        lappend inputs [figure $converted vin$k]
+        lappend transistorCodes [expr {round([figure $converted code$k])}]
+    }
+    set commonSum [expr {$commonSum + [figure $converted cm_mean_mv]}]
 }
 
-# both thresholds at the output common mode that the converting macro has
-set outputCommon [expr {0.9 + [figure $converted cm_mean_mv] * 1e-3}]
+# Both thresholds at the output common mode that the converting macro has.
+# The two runs hold the same number of amplify phases, so the mean of their
+# means is the mean over the four conversions.
+set outputCommon [expr {0.9 + 0.5 * $commonSum * 1e-3}]
 set thresholds [runDeck threshold [list cm [format %.4f $outputCommon]]]
 set thresholdHigh [expr {[figure $thresholds high_mv] * 1e-3}]
 set thresholdLow [expr {[figure $thresholds low_mv] * 1e-3}]

@@ -1,6 +1,6 @@
-model_convert: whole macro, four held DC inputs for the model
+model_convert: whole macro, two of four held DC inputs for the model
 * ==============================================================================
-* model_convert.sp         whole macro converting four held inputs
+* model_convert.sp         whole macro converting two of four held inputs
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -32,12 +32,17 @@ model_convert: whole macro, four held DC inputs for the model
 .param first    = 18.8333u
 .param spacing  = {12*period}
 
-* inputs at the centres of codes 75, 390, 645 and 930
-.param vin0 = {(75  - 511.5)*lsb}
-.param vin1 = {(390 - 511.5)*lsb}
-.param vin2 = {(645 - 511.5)*lsb}
-.param vin3 = {(930 - 511.5)*lsb}
-.param stop = {first + 4*spacing + 3u}
+* inputs at the centres of codes 75, 390, 645 and 930; a run converts the
+* pair that pair selects, 0 for the first two and 1 for the last two, so that
+* the model bench can run both pairs at once
+.param pair = 0
+.param in0  = {(75  - 511.5)*lsb}
+.param in1  = {(390 - 511.5)*lsb}
+.param in2  = {(645 - 511.5)*lsb}
+.param in3  = {(930 - 511.5)*lsb}
+.param vin0 = {in0 + pair*(in2 - in0)}
+.param vin1 = {in1 + pair*(in3 - in1)}
+.param stop = {first + 2*spacing + 3u}
 
 .csparam period  = {period}
 .csparam tclk    = {tclk}
@@ -46,8 +51,6 @@ model_convert: whole macro, four held DC inputs for the model
 .csparam stop    = {stop}
 .csparam vin0 = {vin0}
 .csparam vin1 = {vin1}
-.csparam vin2 = {vin2}
-.csparam vin3 = {vin3}
 
 * ------------------------------------------------------------------------------
 * Force
@@ -59,9 +62,7 @@ rpd   pds  pd 1k
 
 * each input is held from 7 us before its conversion starts until the next one
 vdiff dif 0 pwl(0 {vin0}
-+ {first+1*spacing-7u} {vin0} {first+1*spacing-7u+10n} {vin1}
-+ {first+2*spacing-7u} {vin1} {first+2*spacing-7u+10n} {vin2}
-+ {first+3*spacing-7u} {vin2} {first+3*spacing-7u+10n} {vin3})
++ {first+1*spacing-7u} {vin0} {first+1*spacing-7u+10n} {vin1})
 einp  inps 0 value={0.9 + v(dif)/2}
 einn  inns 0 value={0.9 - v(dif)/2}
 rinp  inps vinp 1k
@@ -83,15 +84,13 @@ set num_threads=1
 tran 100n $&stop 0 1u
 
 * codes, read 1 us after each VALID
-let times = first + (vector(4) + 1)*spacing + 1e-6
+let times = first + (vector(2) + 1)*spacing + 1e-6
 .include read_codes.sp
-let inputs = vector(4)
+let inputs = vector(2)
 let inputs[0] = vin0
 let inputs[1] = vin1
-let inputs[2] = vin2
-let inputs[3] = vin3
 let k = 0
-while k < 4
+while k < 2
   let code = codes[k]
   echo "code$&k = $&code"
   let volts = inputs[k]
@@ -100,7 +99,7 @@ while k < 4
 end
 
 * output common mode in each amplify phase
-let until = first + 4*spacing
+let until = first + 2*spacing
 .include read_cm.sp
 
 rusage time

@@ -221,7 +221,9 @@ transistor conversion, and the noise from the amplifier's .noise in phase A
 above 100 kHz over G with kT/C of 0.97 pF on each side. The noise is an
 estimate, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The bench then converts four held inputs (at the
-centres of codes 75, 390, 645 and 930) on transistors and in the model,
+centres of codes 75, 390, 645 and 930) on transistors, in two ngspice runs
+of two inputs each that start before the block runs and run beside them,
+and in the model,
 whose noise is turned off for that comparison because the transient is
 noiseless, and runs the model on a 994.9 Hz sine (163 cycles in 4,096
 conversions, coherent, so no window) and on a code-density ramp of 65,536
