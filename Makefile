@@ -138,14 +138,8 @@ SEQUENCER_PORTS := clk pd dec_high dec_low \
     valid raw_high raw_low raw_valid
 
 # synthesis step of the stock flow, with the flow bench's settings
-$(SYNTH_NETLIST): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc
-	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; false; }
-	rm -rf $(SYNTH_WORK)
-	mkdir -p $(SYNTH_WORK)
-	$(MAKE) --no-print-directory -C $(SYNTH_WORK) -f $(FLOW_HOME)/Makefile \
-	    FLOW_HOME=$(FLOW_HOME) WORK_HOME=$(CURDIR)/$(SYNTH_WORK) NUM_CORES=2 \
-	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk synth > $(SYNTH_WORK)/synth.log 2>&1 \
-	    || { tail -20 $(SYNTH_WORK)/synth.log; false; }
+$(SYNTH_NETLIST): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/orfs.sh
+	bash flow/orfs.sh synth $(CURDIR)/$(SYNTH_WORK) $(CURDIR)/$(SYNTH_WORK)/synth.log
 	@test -s $@
 
 # the ports that drive MDAC switches, each of which must come from a flip-flop

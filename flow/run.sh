@@ -21,17 +21,8 @@ fail() {
 # Stock flow
 # ------------------------------------------------------------------------------
 
-rm -rf "$work"
-mkdir -p "$work"
 start=$(date +%s)
-
-# ORFS runs from its own Makefile but writes only under WORK_HOME.
-if ! make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" \
-        FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" NUM_CORES=2 \
-        DESIGN_CONFIG="$root/flow/config.mk" finish > "$out/orfs.log" 2>&1; then
-    tail -40 "$out/orfs.log" >&2
-    fail "the stock flow failed, see $out/orfs.log"
-fi
+bash "$root/flow/orfs.sh" finish "$work" "$out/orfs.log" || fail "the stock flow failed"
 echo "flow: stock flow took $(( $(date +%s) - start )) s"
 
 for file in 6_final.odb 6_final.spef 6_final.v; do
