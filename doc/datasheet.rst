@@ -423,8 +423,8 @@ table.
 
 The planted compensation fault (Cc drawn at a fifth of its area) moves the
 model's parameters at tt as the following table shows
-(``signoff sim signoff/cyclic_adc.toml model --corner tt`` in a copy with
-the fault applied and rebuilt).
+(``signoff sim signoff/cyclic_adc.toml model --corner tt`` on commit b36faaa,
+and in a copy of it with the fault applied and rebuilt).
 
 .. list-table::
    :header-rows: 1
@@ -444,8 +444,14 @@ the fault applied and rebuilt).
    * - Code difference against the transistors
      - 0 LSB
      - 0 LSB
+   * - Thresholds
+     - +/-191.54 mV
+     - +/-194.27 mV
+   * - Output common mode at the strobe
+     - 1.0199 V
+     - 0.9834 V
    * - SNDR
-     - 59.71 dB
+     - 59.72 dB
      - 58.12 dB
    * - DNL
      - 0.209 LSB

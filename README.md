@@ -248,11 +248,13 @@ to corner (119 at tt, 239 at ff_hot), each with 50 hits against a mean of
 63.2.
 
 The planted compensation fault (Cc drawn at a fifth of its area, applied to
-a copy and rebuilt, `signoff sim signoff/cyclic_adc.toml model --corner tt`)
-moves the model at tt as follows: tau from 42.78 to 17.68 ns, SR from 6.25
-to 19.59 V/us, the noise estimate from 308.4 to 460.9 uV, SNDR from 59.71 to
-58.12 dB and DNL from 0.209 to 0.266 LSB, while the code difference against
-the transistors stays 0 LSB. The same fault is caught by stability_cm.
+a copy of commit b36faaa and rebuilt, `signoff sim signoff/cyclic_adc.toml
+model --corner tt` on both) moves the model at tt as follows: tau from 42.78
+to 17.68 ns, SR from 6.25 to 19.59 V/us, the noise estimate from 308.4 to
+460.9 uV, the thresholds from +/-191.54 to +/-194.27 mV at an output common
+mode of 0.9834 against 1.0199 V, SNDR from 59.72 to 58.12 dB and DNL from
+0.209 to 0.266 LSB, while the code difference against the transistors stays
+0 LSB. The same fault is caught by stability_cm.
 
 ### 1.8 Logic and flow
 
