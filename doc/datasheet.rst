@@ -27,7 +27,9 @@ with the amplifier as extracted from its layout and the other blocks as
 schematics with estimated wire loads, and from the real-number model where
 section 8 says so. Each figure gives its source and its run. Sign-off means
 ``signoff run signoff/cyclic_adc.toml`` as ``.ci/run`` made it in a clean
-clone of commit aa4306b, whose run folders also feed the curves of
+clone of commit 52ea45c. Every figure of that run other than the model
+bench's output common mode, thresholds and SNDR at ss_cold is the same as
+in the sign-off run of commit aa4306b, whose run folders feed the curves of
 section 7.
 
 2 Pins
@@ -243,7 +245,7 @@ fixed-seed samples at each corner.
    * - SNDR, 994.9 Hz sine at -0.1 dBFS
      - at least 58 dB (stretch)
      - 59.72 dB
-     - 60.27 dB
+     - 60.28 dB
      - 59.16 dB
      - model
      - sign-off
@@ -409,13 +411,13 @@ table.
      - 57.82 ns
      - 34.16 ns
    * - Thresholds
-     - +/-191.51 mV
-     - +/-180.75 mV
+     - +/-191.54 mV
+     - +/-180.88 mV
      - +/-190.49 mV
    * - Output common mode at the strobe
-     - 1.0216 V
-     - 1.0011 V
-     - 1.0481 V
+     - 1.0199 V
+     - 0.9996 V
+     - 1.0464 V
    * - Input-referred noise of each sample, estimate
      - 308.4 uV
      - 261.3 uV

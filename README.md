@@ -36,8 +36,11 @@ netlists. A figure marked "extracted" comes from `signoff sim
 signoff/cyclic_adc.toml BENCH --corner C`, one marked "schematic" from the
 same command with `--schematic`. The rows of the whole macro come from the
 sign-off run `signoff run signoff/cyclic_adc.toml` that `.ci/run` made in a
-clean clone of commit aa4306b, whose mismatch rows draw four fixed-seed
-samples at each corner. The datasheet, doc/datasheet.rst, gathers these
+clean clone of commit 52ea45c, whose mismatch rows draw four fixed-seed
+samples at each corner. Every figure of that run other than the model
+bench's output common mode, thresholds and SNDR at ss_cold is the same as
+in the sign-off run of commit aa4306b, before the model bench's transistor
+conversion was split in two (section 1.10). The datasheet, doc/datasheet.rst, gathers these
 figures by corner with the main curves.
 
 ### 1.1 Amplifier, schematic and extracted
@@ -69,7 +72,7 @@ keeps the schematic with its wire-load estimates (bench loop_schematic):
 | Wake-up error of the first conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | wake |
 | Phase margin, differential loop, schematic with wire-load estimates | at least 60 deg | 88.9 deg | 88.5 deg | 88.3 deg | loop_schematic |
 | Model codes against transistor codes, four held inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model |
-| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 59.72 dB | 60.27 dB | 59.16 dB | model |
+| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 59.72 dB | 60.28 dB | 59.16 dB | model |
 | DNL of the model, code density (stretch) | at most 0.5 LSB | 0.209 LSB | 0.209 LSB | 0.209 LSB | model |
 
 With nominal devices the eight held inputs convert exactly to the codes at
@@ -235,11 +238,11 @@ table.
 | Stage gain G | 1.999986 | 1.999989 | 1.999952 |
 | Slew rate SR, differential output | 6.249 V/us | 3.764 V/us | 10.64 V/us |
 | Settling time constant tau | 42.78 ns | 57.82 ns | 34.16 ns |
-| Thresholds | +/-191.51 mV | +/-180.75 mV | +/-190.49 mV |
-| Output common mode at the strobe | 1.0216 V | 1.0011 V | 1.0481 V |
+| Thresholds | +/-191.54 mV | +/-180.88 mV | +/-190.49 mV |
+| Output common mode at the strobe | 1.0199 V | 0.9996 V | 1.0464 V |
 | Input-referred noise of each sample, estimate | 308.4 uV | 261.3 uV | 360.3 uV |
 | Code difference against the transistors | 0 LSB | 0 LSB | 0 LSB |
-| SNDR, 994.9 Hz at -0.1 dBFS | 59.72 dB | 60.27 dB | 59.16 dB |
+| SNDR, 994.9 Hz at -0.1 dBFS | 59.72 dB | 60.28 dB | 59.16 dB |
 | DNL | 0.209 LSB | 0.209 LSB | 0.209 LSB |
 
 The DNL comes from 64 conversions for each code with the estimated noise,
@@ -345,7 +348,17 @@ run starts after the wake and start-up rows at 15.6 minutes and ends at
 28.6, and the model bench starts when the wake runs end and ends at 31.0
 minutes. The run of commit aa4306b, with two power-up runs
 beside it, took 38.7 minutes, and that of commit 078c085, on a quiet
-machine with the same figures, 33.5 minutes.
+machine with the same figures, 33.5 minutes. The landing CI of commit
+babc440 passed in 1,780 s (29.7 minutes) on its own machine.
+
+The model bench now runs its four transistor conversions as two ngspice
+runs of two held inputs, started before its block runs and running beside
+them (commit b36faaa, design notes, 6.15), so that it no longer ends last.
+In the run of commit 52ea45c, with four power-up runs beside it on the same
+eight cores, `.ci/run` took 39.2 minutes and 231 CPU-minutes; the model
+bench ended at 38.1 minutes into the sign-off and the nominal convert run
+at 38.4. No quiet run of the new model bench was made on this host, so the
+30-minute target stays listed as unmet.
 
 ### 1.11 Review runs
 
