@@ -20,8 +20,10 @@ power_up: first conversion after a supply ramp with PD held high
 
 * With no XSPICE device in the deck ngspice keeps its truncation tolerance
 * of 7, and the kit flip-flops then load wrong values now and then; the
-* decks with the sequencer in d_cosim run at 1 (design notes, 6.12). KLU
-* solves the same equations faster.
+* decks with the sequencer in d_cosim run at 1 (design notes, 6.12). Even
+* at 1 a held flip-flop can still change state within one step between
+* clock edges, with trapezoidal or Gear integration (design notes, 6.14).
+* KLU solves the same equations faster.
 .option trtol=1 klu
 
 * ------------------------------------------------------------------------------
@@ -40,10 +42,10 @@ power_up: first conversion after a supply ramp with PD held high
 .param ramped = {vdd/slope}
 
 * Release comes 100 ns before a CLK fall, more than 6 us after the ramp at
-* every corner. The settled reference is the second conversion after it,
-* which starts more than 50 us after the bias has settled.
+* every corner. The settled reference is the third conversion after it, as
+* in the wake bench (design review, section 2, case 2).
 .param release = {tclk + period/2 + 5*period - 100n}
-.param stop    = {release + 20u + 2*spacing + 2u}
+.param stop    = {release + 20u + 3*spacing + 2u}
 
 * a held input at the centre of code 960, which leaves large residues
 .param vin = {(960 - 511.5)*lsb}
@@ -159,10 +161,10 @@ meas tran raw_early max v(rawv) from=0 to=$&release
 echo "valid_early_v = $&valid_early"
 echo "raw_early_v = $&raw_early"
 
-* codes 1 us after the first VALID from release and after the second; a
+* codes 1 us after the first VALID from release and after the third; a
 * missing VALID fails the measure and the run
 meas tran valid_first when v(valid)=0.9 rise=1 from=$&release
-meas tran valid_ref when v(valid)=0.9 rise=2 from=$&release
+meas tran valid_ref when v(valid)=0.9 rise=3 from=$&release
 let times = vector(2)
 let times[0] = valid_first + 1u
 let times[1] = valid_ref + 1u
