@@ -336,10 +336,13 @@ after PD falls, whatever the phase of CLK. The bias starts within
 0.69 us at ss_cold, and the first code is within 0 LSB of a settled
 conversion of the same input at every corner (bench wake, figure 5). PD must
 be held high while VDD ramps. After a supply ramp (VDD from 0, reaching
-1.62 V at 10 us, PD held high and then released) the first code is within
-0 LSB of a settled one at ss_cold and at ff_hot (``make power-up`` on
-commit aa4306b, schematic with the extracted amplifier and the logic as
-kit cells).
+1.62 V at 10 us, PD held high and then released) the first code reads 960
+for an input at the centre of code 960 at ss_cold and at ff_hot, and the
+third reads 960 at ff_hot but 840 at ss_cold (``make power-up`` with the
+deck of commit 3b45ac6, schematic with the extracted amplifier and the
+logic as kit cells). The raw decisions of that third conversion give 960;
+its output register changed between loads within one time step of the
+simulation, and the case is open (design notes, 6.14).
 
 7 Typical characteristics
 =========================

@@ -442,3 +442,68 @@ named.
    first conversion then starts 16.78 us after the release and reads 960
    against a settled 960 at ss_cold and at ff_hot (``make power-up`` on
    commit aa4306b, 2,588 and 2,440 s of CPU).
+
+6.13 The settled reference after a release
+   To shorten the sign-off, the wake bench's settled reference was moved
+   from the third to the second conversion after release B (commit
+   3587d37), which ends each wake run 40 us earlier. A copy of commit
+   babc440 that read both (``signoff sim signoff/cyclic_adc.toml wake
+   --corner C``) gave 960 for the first conversion after each release and
+   for the second and third after release B at tt, ss_cold and ff_hot, and
+   at ss_cold the shorter deck took 231 s of CPU against 329 s. The change
+   was undone (commit 2087855): the second conversion is the reference
+   that the design review (section 2, case 2) found may itself be
+   unsettled, and three corners of one input do not show that it settles
+   for every input and sample. For the same reason the power-up deck, which
+   had taken the second conversion to keep its run short (note 6.12), now
+   takes the third. With the third, ``make power-up`` gave 960 for the first
+   conversion and 960 for the third at ff_hot, but 840 for the third at
+   ss_cold (note 6.14).
+
+6.14 Held flip-flops flipping under trapezoidal integration
+   The power-up run at ss_cold that read 840 for the third conversion was
+   repeated with the control lines, the decisions, SCLK and the amplifier
+   outputs saved. The raw decisions of all three conversions were the
+   same, [1 1 1 0 0 0 0 0 1 -1 1], whose sum gives 960, yet DOUT, which
+   loads only at the end of a conversion, changed in between: bit 6 fell
+   at 130.618 us and bit 9 at 153.950 us, and in the first conversion bit 9
+   rose at 73.947 us, each about 117 ns after a CLK rise, where no
+   flip-flop is clocked. Before each change the steps grew from 1.2 to 8.4
+   ns while SCLK and PD alternated in sign from point to point, and the
+   output held at 1.62 V read 1.603, 1.636, 1.604 and 1.634 V on successive
+   points; the bit then changed within one step of 1.6 to 2.8 ns. That is
+   the point-to-point ringing of trapezoidal integration on the
+   flip-flops' storage nodes, a fault of the simulation, not of the
+   circuit. The same ramp with the sequencer in d_cosim read 960 three
+   times at ss_cold. With the kit cells and VDD stepped in 1 ns instead of
+   ramped, the second conversion read 976 and DOUT bit 0 rose at 120.617
+   us, again about 117 ns after a CLK rise, so the ramp is not the cause. A
+   run at reltol 1e-4 did not finish within its 60 minutes. With Gear
+   integration, which damps that ringing, the deck read 960 for the first
+   and third conversions at ff_hot (3,307 s of CPU), but 964 for the first
+   and 968 for the third at ss_cold (a run with a 150-minute time-out; the
+   first Gear run at ss_cold did not finish within 60 minutes), so Gear
+   does not cure it either. The deck stays on trapezoidal integration at
+   trtol 1, and the power-up case is listed as pending. Not yet tried: a
+   step limit of a few ns between clock edges, which would cost several
+   times the CPU of a run.
+
+6.15 Sign-off time: the model bench's transistor conversion
+   In the quiet sign-off run of commit 22029e2 the model bench started when
+   the wake runs ended and ended last, at 31.0 minutes, while three to four
+   cores stood idle for its last five minutes. Its transistor conversion of
+   four held inputs needs none of its block runs, so it now runs as two
+   ngspice runs of two inputs each (model_convert.sp with pair 0 or 1),
+   started before the settle, loop and gain runs and running beside them,
+   each run with its own wake-up (commit b36faaa). In a ``signoff sim`` at
+   tt beside six other ngspice runs the bench took 4 minutes 14 s and 463 s
+   of CPU, where in the quiet sign-off run of commit 22029e2, beside seven
+   other runs, it took 6.8 minutes and 351 s of ngspice CPU. The codes are
+   the same at the three corners (0 LSB against the model). The output
+   common mode that the thresholds are taken at moved from 1.0216, 1.0011
+   and 1.0481 V to 1.0199, 0.9996 and 1.0464 V at tt, ss_cold and ff_hot,
+   with two of the four conversions now the first and second after a
+   release instead of the third and fourth; the thresholds moved by up to
+   0.13 mV and the model's SNDR at ss_cold from 60.27 to 60.28 dB. In the
+   sign-off run of commit 52ea45c, with four power-up runs beside it, the
+   model bench ended at 38.1 minutes and the nominal convert run at 38.4.

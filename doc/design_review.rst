@@ -119,9 +119,12 @@ outcome in the following table.
      - PD must be held high while VDD ramps (pin table), and PD resets every
        sequencer register asynchronously.
      - Bench logic (reset test in Icarus): no output is X or Z after PD.
-       Bench power_up (``make power-up``): after a supply ramp the first
-       code is 2 LSB from a settled one at ss_cold and 33 LSB at ff_hot,
-       listed as pending (design notes, 6.7).
+       Bench power_up (``make power-up`` with the deck of commit
+       3b45ac6): after a supply ramp the first code is 960 at ss_cold and
+       ff_hot for an input at the centre of code 960; the third reads 960
+       at ff_hot but 840 at ss_cold, where the output register changed
+       between loads within one time step; listed as pending (design
+       notes, 6.14).
    * - 2
      - The wake bench compared the first conversion with the second, which
        may itself be unsettled, and held the input at zero, where every

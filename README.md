@@ -306,19 +306,23 @@ netlist drives any of them from other logic (scripts/registered_outputs.tcl).
 
 Bench power_up (`make power-up`, outside CI) ramps VDD from 0 through 1.62 V
 at 10 us to the corner's supply with PD held at VDD, releases PD 100 ns
-before a CLK fall, and compares the first code with the second of an input
+before a CLK fall, and compares the first code with the third of an input
 at the centre of code 960, with the sequencer as kit cells, the amplifier
-extracted and the other blocks as schematics. In `make power-up` on commit
-aa4306b the first conversion starts 16.78 us after the
-release at both corners, and its code is 960 against a settled 960 at
-ss_cold and at ff_hot, within the 1 LSB that the wake-up row allows after a
-PD release alone; VALID and the raw strobe stay under 0.44 V while the
-supply ramps. The runs took 2,588 and 2,440 s of CPU. The first power-up
-runs read codes up to 236 LSB off, from two causes: the synthesised
-sequencer decoded its control lines in gates, whose glitches closed MDAC
-switches (design notes, 6.9), and the deck, which holds no d_cosim device,
-ran at ngspice's looser truncation tolerance, where the kit flip-flops
-loaded wrong values (design notes, 6.12).
+extracted and the other blocks as schematics. With the deck of commit
+3b45ac6 the first conversion starts 16.78 us after the release at both
+corners and reads 960 at both, and VALID and the raw strobe stay under
+0.44 V while the supply ramps; the third conversion reads 960 at ff_hot but
+840 at ss_cold (2,135 and 2,298 s of CPU). The raw decisions of all three
+conversions at ss_cold are the same and give 960; DOUT changed between its
+loads, about 117 ns after CLK rises, where none of its flip-flops is
+clocked, within one time step of the simulation (design notes, 6.14). With
+the sequencer in d_cosim the same ramp reads 960 three times. The case is
+listed as pending. The first power-up runs read codes up to 236 LSB off,
+from two causes: the synthesised sequencer decoded its control lines in
+gates, whose glitches closed MDAC switches (design notes, 6.9), and the
+deck, which holds no d_cosim device, ran at ngspice's looser truncation
+tolerance, where the kit flip-flops loaded wrong values more often (design
+notes, 6.12).
 
 ### 1.10 Run times
 
