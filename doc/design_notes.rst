@@ -507,3 +507,8 @@ named.
    0.13 mV and the model's SNDR at ss_cold from 60.27 to 60.28 dB. In the
    sign-off run of commit 52ea45c, with four power-up runs beside it, the
    model bench ended at 38.1 minutes and the nominal convert run at 38.4.
+   In the quiet run of commit 653530b the model bench ended at 32.3 and the
+   nominal convert run, which starts at 18.8 minutes, last at 33.0; the
+   whole ``.ci/run`` took 33.9 minutes and 254 CPU-minutes, as each convert
+   run took 774 to 1,048 s of CPU against 713 to 897 s in the run of
+   commit 22029e2 on the same host.

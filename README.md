@@ -361,8 +361,12 @@ them (commit b36faaa, design notes, 6.15), so that it no longer ends last.
 In the run of commit 52ea45c, with four power-up runs beside it on the same
 eight cores, `.ci/run` took 39.2 minutes and 231 CPU-minutes; the model
 bench ended at 38.1 minutes into the sign-off and the nominal convert run
-at 38.4. No quiet run of the new model bench was made on this host, so the
-30-minute target stays listed as unmet.
+at 38.4. On a quiet machine the run of commit 653530b took 33.9 minutes
+and 254 CPU-minutes with the same figures: each convert run took 774 to
+1,048 s of CPU against 713 to 897 s in the run of commit 22029e2 on the
+same host, the model bench ended at 32.3 minutes into the sign-off and the
+nominal convert run, which now ends last, at 33.0. The 30-minute target
+stays listed as unmet.
 
 ### 1.11 Review runs
 
