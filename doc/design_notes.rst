@@ -290,6 +290,33 @@ named.
    (``signoff sim signoff/cyclic_adc.toml zero_step --corner C``, extracted,
    before and after the routing change).
 
+5.7 Phase lines beside the CMFB's floating nodes
+   The output common mode at the comparator strobe sat 122 mV (tt), 102 mV
+   (ss_cold) and 149 mV (ff_hot) above VCM in the sign-off of commit
+   52ea45c, while the schematic of the same amplifier held it 8 mV under
+   VCM (``signoff sim signoff/cyclic_adc.toml cm --corner tt``, with and
+   without ``--schematic``). In the extracted run the error amplifier held
+   CMS 11 mV under VCMI in both halves of the period, so the error lay in
+   the charge of the sense capacitors: their voltage rose by 124 mV at the
+   start of every reset half and each refresh took back only a third of
+   it. The channel above the switch row ran the CMS track between the PCR
+   and PHA tracks and the RBN and RBP tracks beside PHR, which gave 12.0 fF
+   from PHA to CMS and 4.4 fF from PHR to each of RBN and RBP in the
+   extraction. A 1.8 V edge on those lines moved the sense capacitors'
+   charge by up to 22 fC while CMS or the refresh nodes floated. With the
+   refresh nodes unmoved, the loop only converged while RUN was low and
+   drifted to +147 mV once the converter ran. The channels now lay CMS
+   next to its refresh pair with the quiet shared nets after it, and the
+   phase lines last with one quiet net between them and the pairs that
+   cross the axis; their spines lie outermost. The couplings fall to 0.49
+   and 0.11 fF, and the common mode at the strobes of the two conversions
+   after a release is -12.3, -7.2 and -13.3 mV at tt, ss_cold and ff_hot
+   (``signoff sim signoff/cyclic_adc.toml cm --corner C``, extracted), set
+   by the error amplifier's own imbalance (CMS 11.0, 6.7 and 12.6 mV under
+   VCMI). Four mismatch samples at each corner read -21 to +27 mV. The
+   residue at zero input stays at -0.08, -0.05 and -0.12 mV (bench
+   zero_step).
+
 6 Model and logic
 =================
 

@@ -91,6 +91,9 @@ foreach {left right} $halves {
     set side($right) $left
 }
 
+# switched lines, kept off the CMFB's floating nodes
+set phase_nets {PHR PHRB PHA PHAB PCR PCRB PD PDB}
+
 set ports {INP INN OUTP OUTN SENP SENN VCMI VCM PHR PHRB PHA PHAB PCR PCRB PD PDB
            IBOTA VDD VSS}
 
@@ -317,7 +320,7 @@ proc mirrored {nets} {
 # track. Pairs that cross the axis nest around it in mirrored order, the
 # inputs innermost. Shared nets lie between the two kinds.
 proc channel_groups {stubs} {
-    global side halves
+    global side halves phase_nets
 
     # stub positions by net
     set order {}
@@ -365,11 +368,32 @@ proc channel_groups {stubs} {
             lappend groups {VSS}
         }
     }
+    # The sense node comes next, beside the refresh pair that joins it in
+    # phase A, then the quiet shared nets, then the phase lines, with one
+    # quiet net kept between them and the pairs that cross the axis. A phase
+    # line beside CMS or RBN and RBP puts its swing onto the sense
+    # capacitors at every edge.
+    set sense {}
+    set quiet {}
+    set phases {}
     foreach group $shared {
-        if {$group ni $groups} {
-            lappend groups $group
+        if {$group in $groups} {
+            continue
+        }
+        if {$group eq "CMS"} {
+            lappend sense $group
+        } elseif {$group in $phase_nets} {
+            lappend phases $group
+        } else {
+            lappend quiet $group
         }
     }
+    if {[llength $quiet] > 1} {
+        set quiet [linsert [lrange $quiet 0 end-1] end {*}$phases [lindex $quiet end]]
+    } else {
+        set quiet [concat $quiet $phases]
+    }
+    lappend groups {*}$sense {*}$quiet
     set inner {}
     foreach pair [lsort -integer -index 0 -decreasing $crossing] {
         lassign $pair - left right
@@ -542,7 +566,7 @@ foreach item $tracks {
 # because an output spine near an input would add to Cf on the wrong side.
 # The other pairs come next, which keeps their tracks short. VCM keeps the
 # outputs off RBN and RBP, which join CMS in phase A and would add to the
-# sense capacitors.
+# sense capacitors, and the phase lines lie outermost, away from CMS.
 
 # track levels of each net, and the nets that need a spine
 set levels_of [dict create]
@@ -563,11 +587,18 @@ foreach {left right} {INP INN VSS VSS XN XP O1N O1P VDD VDD SENN SENP OUTN OUTP
         lappend slots [list $left $right]
     }
 }
+set outer {}
 foreach net [lsort $spined] {
-    if {![info exists side($net)] && $net ni {VSS VDD VCM}} {
+    if {[info exists side($net)] || $net in {VSS VDD VCM}} {
+        continue
+    }
+    if {$net in $phase_nets} {
+        lappend outer [list $net $net]
+    } else {
         lappend slots [list $net $net]
     }
 }
+lappend slots {*}$outer
 
 # spines, left and right together
 set left_x  [expr {$x_min - 1.2}]
