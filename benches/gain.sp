@@ -70,7 +70,10 @@ Vsn    sn      vx    dc 0 ac -0.5
 *------------------------------------------------------------------------------
 * DUT
 *------------------------------------------------------------------------------
-xdut inp inn outp outn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+xdut inpa inn outp outn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+
+* the reference of the input-referred noise, in series with one input
+Ven    inp     inpa  dc 0 ac 0
 
 * MDAC load in phase A: Cf, Cs, sampling set and comparator
 XCfp  inp   outp  sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
@@ -150,6 +153,20 @@ noise v(outp,outn) vsp dec 20 100k 1G
 setplot noise2
 let out_noise_uv = onoise_total * 1e6
 print out_noise_uv
+
+* Input-referred noise density of the amplifier in the same loop, the output
+* noise over the gain from a source in series with its input; also an estimate
+noise v(outp,outn) ven dec 10 1k 10Meg
+setplot previous
+let at_10k = abs(frequency - 1e4) lt 1
+let at_1m  = abs(frequency - 1e6) lt 1
+if vecmax(at_10k) lt 1 | vecmax(at_1m) lt 1
+  echo "error: the noise sweep has no point at 10 kHz or 1 MHz"
+else
+  let en_10k_nv = 1e9 * vecmax(at_10k * inoise_spectrum)
+  let en_1m_nv  = 1e9 * vecmax(at_1m * inoise_spectrum)
+  print en_10k_nv en_1m_nv
+end
 .endc
 
 .end

@@ -121,6 +121,14 @@ set outputNoise [expr {[figure [runDeck gain] out_noise_uv] * 1e-6}]
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set noise [expr {sqrt(($outputNoise / $stageGain) ** 2 + 2.0 * $boltzmann * $kelvin / $sampleCap)}]
 
+# one conversion: the input sample and ten residues, each residue's noise
+# referred to the input by the stage gains ahead of it
+set powerSum 0.0
+for {set stage 0} {$stage < 11} {incr stage} {
+    set powerSum [expr {$powerSum + ($noise / $stageGain ** $stage) ** 2}]
+}
+set conversionNoise [expr {sqrt($powerSum)}]
+
 # ------------------------------------------------------------------------------
 # Transistor conversion
 # ------------------------------------------------------------------------------
@@ -231,6 +239,7 @@ puts [format "tau_ns = %.4g"            [expr {$tau * 1e9}]]
 puts [format "threshold_high_mv = %.2f" [expr {$thresholdHigh * 1e3}]]
 puts [format "threshold_low_mv = %.2f"  [expr {$thresholdLow * 1e3}]]
 puts [format "noise_uv = %.1f"          [expr {$noise * 1e6}]]
+puts [format "conversion_noise_uv = %.1f" [expr {$conversionNoise * 1e6}]]
 puts [format "output_cm_v = %.4f"       $outputCommon]
 puts "transistor codes: $transistorCodes"
 puts "model codes:      [join $modelCodes]"

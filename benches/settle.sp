@@ -28,7 +28,10 @@ settle.sp
 * the run starts in power-down because only the precharge there gives the
 * CMFB sense node a defined operating point
 .param t_wake = 50n
-.param t_top  = 2.05u
+.param period = 3.33333u
+.param cycles = 6
+.param t_clk  = 1u
+.param t_top  = {t_clk + cycles*period + period/2}
 .param t_bot  = {t_top + 10n}
 .param t_amp  = {t_bot + 10n}
 .param t_end  = {t_amp + 1.65u}
@@ -72,6 +75,19 @@ Rbotb  botb_s  botb  1k
 Rpha   pha_s   pha   1k
 Rphab  phab_s  phab  1k
 
+* The CMFB refreshes in every reset half and shares in every amplify half
+* from the release on, while the core stays in reset, as in the macro's
+* wake-up count; its share phase rises with phase A. With a single reset
+* after power-down the output common mode started up to 230 mV from VCM.
+Vpcr   pcr_s   0  pulse(0 {vdd} {t_clk + 60n} {edge} {edge} {period/2 - 60n - edge} {period})
+Vpcrb  pcrb_s  0  pulse({vdd} 0 {t_clk + 60n} {edge} {edge} {period/2 - 60n - edge} {period})
+Vsha   sha_s   0  pulse(0 {vdd} {t_clk + period/2 + 20n} {edge} {edge} {period/2 - 60n - edge} {period})
+Vshab  shab_s  0  pulse({vdd} 0 {t_clk + period/2 + 20n} {edge} {edge} {period/2 - 60n - edge} {period})
+Rpcr   pcr_s   pcr   1k
+Rpcrb  pcrb_s  pcrb  1k
+Rsha   sha_s   sha   1k
+Rshab  shab_s  shab  1k
+
 * the macro's own bias block
 xbias  pd pdb ibota vddb 0 bias
 
@@ -107,7 +123,7 @@ Cps   sb   vss  46f
 Cpq   qb   vss  92f
 .ends
 
-xdut inp inn outp outn outp outn vcmi vcm phr phrb pha phab phr phrb pd pdb ibota vdd vss amp
+xdut inp inn outp outn outp outn vcmi vcm phr phrb sha shab pcr pcrb pd pdb ibota vdd vss amp
 Xsp  inp  outp  vinp  vcm vcmi top bot botb pha phab vdd vss mdac_side
 Xsn  inn  outn  vinn  vcm vcmi top bot botb pha phab vdd vss mdac_side
 

@@ -61,6 +61,36 @@ named.
    period, which gives about seven refreshes before the first amplify
    phase.
 
+1.8 Noise from above the loop's band
+   The model's estimate of the noise of each sample was 308, 261 and 360 uV
+   at tt, ss_cold and ff_hot against 150 to 200 uV in the plan, from 589,
+   497 and 688 uV of closed-loop output noise (``signoff sim
+   signoff/cyclic_adc.toml gain --corner C``, extracted, on the layout of
+   note 5.7). The gain bench's .noise with each device's share, on the
+   schematic at tt, gave 420 uV to each NMOS cascode M5 and M6 out of
+   773 uV, from a peak of 111 nV/sqrt(Hz) at 126 MHz. Cc ties the output
+   to the cascode's source, so above the closed-loop band a noise current
+   at XN or O1 reaches the output as that current over the cascode's gm,
+   flat up to the band of the local loop through Cc, the cascode and the
+   second stage, which crossed over near the pole at XN and peaked there.
+   In the band the fixed sinks (154 uS at a gm/Id of 15.6), the CMC sinks
+   (81 uS) and the loads (72 uS) outweighed the input device (83 uS). A
+   0.58 pF MIM from each first-stage output to VSS and the second-stage
+   drivers at L = 2 slow the local loop, M5 and M6 at 16 um raise the
+   cascode's gm, and the NMOS mirrors (MB1, MB2, MB4 and the fixed sinks)
+   at L = 15 bring the sinks' gm/Id to about 8. MB9 at L = 7 and MB8 at
+   2.2 um keep XN near 0.4 V for the long sinks. The tail rises from 12.6
+   to 15 uA into an input pair twice as wide, Cc rises from 1.5 to 2.9 pF,
+   and the second stage falls from 12.6 to 11 uA a side, so the supply
+   current stays at 63.1 uA. The output noise is 270, 227 and 324 uV, and
+   the input-referred density 155, 126 and 197 nV/sqrt(Hz) at 10 kHz and
+   43, 39 and 50 nV/sqrt(Hz) at 1 MHz, against 228, 200 and 267 and 66, 58
+   and 76 before. On the way, the cascodes at L = 1 raised the noise by
+   26%, and the CMC sinks and their diode at L = 6 dropped the common-mode
+   phase margin to 36 degrees, from the gate load on CMC; both were taken
+   out again. The settling time and margins with these sizes are in note
+   4.8.
+
 2 Bias, ladder and comparator
 =============================
 
@@ -249,6 +279,23 @@ named.
    30 kHz stays the same. The bench now takes each margin at unity gain
    into -180 to 180 degrees, 88.4 degrees at tt
    (``signoff sim signoff/cyclic_adc.toml loop --corner tt``).
+
+4.8 A settle bench started one refresh after power-down
+   The settle bench released PD 2 us before its amplify phase, so the CMFB
+   never refreshed before the step, and the output common mode started
+   from whatever the release left on the sense capacitors. On the
+   amplifier of note 1.8 that was 231 mV under VCM at tt, where the macro
+   holds it within 20 mV, and at ss_cold the rising output then slewed at
+   the second stage's rate, left its first-stage output 0.4 V low, and
+   overshot by 48 mV, so the fit read a settling constant of 4.2 ns. The
+   bench now runs the CMFB's refresh and share phases for six periods from
+   the release while the core stays in reset, as the phase generator does
+   through the wake-up count, and its share phase rises with phase A. The
+   step then starts within 45 mV of VCM, overshoots by under 1 mV, and
+   settles in 0.458, 0.634 and 0.341 us at tt, ss_cold and ff_hot, with
+   settling constants of 56.7, 74.8 and 44.1 ns (``signoff sim
+   signoff/cyclic_adc.toml settle --corner C``, extracted). A run at
+   ss_cold takes 26 s of analysis instead of 4.
 
 5 Layout
 ========

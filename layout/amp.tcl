@@ -6,7 +6,7 @@ load amp -silent
 drc off
 
 # side of the MIM square, four to each Cc
-set cc_unit 13.5
+set cc_unit 19
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -32,33 +32,33 @@ set rows {
         {MPS   -     nfet_01v8      0.42 0.15 1 {VCMI PD   CMS}}
         {MRO1  -     nfet_01v8_lvt  1    0.15 1 {O1P  PHR  O1N}}}
     {n VSS
-        {MB1   MB2   nfet_01v8      4    2.5  2 {VSS  IBOTA IBOTA} {VSS IBOTA VBP}}
+        {MB1   MB2   nfet_01v8      4    15   2 {VSS  IBOTA IBOTA} {VSS IBOTA VBP}}
         {ME3   ME4   nfet_01v8      4    2.5  2 {VSS  CMC  CMC}     {VSS EREF EREF}}
         {MPD1  MPD4  nfet_01v8      0.42 0.15 1 {VSS  PD   IBOTA}   {VSS PD VBNC}}
         {MPC   MPE   nfet_01v8      0.42 0.15 1 {VSS  PD   CMC}     {VSS PD EREF}}
-        {MB4   -     nfet_01v8      1.6  2.5  1 {VSS  IBOTA VBPC}}
-        {MB8   -     nfet_01v8      0.5  0.5  1 {BNM  VBNC VBNC}}
-        {MB9   -     nfet_01v8      0.42 5    1 {VSS  VBNC BNM}}}
+        {MB4   -     nfet_01v8      1.6  15   1 {VSS  IBOTA VBPC}}
+        {MB8   -     nfet_01v8      2.2  0.5  1 {BNM  VBNC VBNC}}
+        {MB9   -     nfet_01v8      0.42 7    1 {VSS  VBNC BNM}}}
     {n VSS
         {MPD6  MPD5  nfet_01v8      0.42 0.15 1 {VSS  PD   O1N}}
-        {M12   M11   nfet_01v8      4    0.5  2 {VSS  O1N  OUTN}}
-        {M5    M6    nfet_01v8      4    0.5  1 {XN   VBNC O1N}}}
+        {M12   M11   nfet_01v8      4    2    1 {VSS  O1N  OUTN}}
+        {M5    M6    nfet_01v8      4    0.5  4 {XN   VBNC O1N}}}
     {n VSS
         {M3C   M4C   nfet_01v8      4.4  2.5  1 {VSS  CMC  XN}}
         {M4C   M3C   nfet_01v8      4.4  2.5  1 {VSS  CMC  XP}}
         {M3C   M4C   nfet_01v8      4.4  2.5  1 {VSS  CMC  XN}}
         {M4C   M3C   nfet_01v8      4.4  2.5  1 {VSS  CMC  XP}}
         {M3C   M4C   nfet_01v8      4.4  2.5  1 {VSS  CMC  XN}}
-        {M3    M4    nfet_01v8      4    2.5  2 {VSS  IBOTA XN}}
-        {M4    M3    nfet_01v8      4    2.5  2 {VSS  IBOTA XP}}}
+        {M3    M4    nfet_01v8      8.5  15   1 {VSS  IBOTA XN}}
+        {M4    M3    nfet_01v8      8.5  15   1 {VSS  IBOTA XP}}}
     {p ETAIL
         {ME1   ME2   pfet_01v8_lvt  4    1    1 {ETAIL CMS CMC} {ETAIL VCMI EREF}}}
     {p TAIL
         {MDUM  MDUM  pfet_01v8_lvt  5    1    1 {TAIL TAIL TAIL}}
-        {M1    M2    pfet_01v8_lvt  5    1    1 {TAIL INP  XN}}
-        {M2    M1    pfet_01v8_lvt  5    1    1 {TAIL INN  XP}}
-        {M2    M1    pfet_01v8_lvt  5    1    1 {TAIL INN  XP}}
-        {M1    M2    pfet_01v8_lvt  5    1    1 {TAIL INP  XN}}}
+        {M1    M2    pfet_01v8_lvt  5    1    2 {TAIL INP  XN}}
+        {M2    M1    pfet_01v8_lvt  5    1    2 {TAIL INN  XP}}
+        {M2    M1    pfet_01v8_lvt  5    1    2 {TAIL INN  XP}}
+        {M1    M2    pfet_01v8_lvt  5    1    2 {TAIL INP  XN}}}
     {p VDD
         {MR1PN MR1PP pfet_01v8_lvt  0.42 0.35 1 {VCM  PCRB RAN}}
         {MR2PN MR2PP pfet_01v8_lvt  0.42 0.35 1 {SENN PHAB RAN}}
@@ -71,9 +71,9 @@ set rows {
         {MB5   -     pfet_01v8_lvt  0.42 5    1 {VDD  VBPC BPM}}
         {MB6   -     pfet_01v8_lvt  0.5  1    1 {BPM  VBPC VBPC}}
         {MROP  -     pfet_01v8_lvt  4    0.35 1 {OUTP PHRB OUTN}}
-        {Mt    -     pfet_01v8      5    2.5  5 {VDD  VBP  TAIL}}}
+        {Mt    -     pfet_01v8      5    2.5  6 {VDD  VBP  TAIL}}}
     {p VDD
-        {M14   M13   pfet_01v8      5    2.5  5 {VDD  VBP  OUTN}}
+        {M14   M13   pfet_01v8      4.4  2.5  5 {VDD  VBP  OUTN}}
         {M7    M8    pfet_01v8      5    2.5  1 {VDD  VBP  YN}}
         {M8    M7    pfet_01v8      5    2.5  1 {VDD  VBP  YP}}
         {M7    M8    pfet_01v8      5    2.5  1 {VDD  VBP  YN}}
@@ -81,7 +81,8 @@ set rows {
     {cap
         {CSN   CSP   5.5  1 {CMS SENN}}
         {CRN   CRP   3.9  1 {RBN RAN}}
-        {CcN   CcP   $cc_unit 2 {XN OUTN}}}
+        {CcN   CcP   $cc_unit 2 {XN OUTN}}
+        {CoN   CoP   17   1 {O1N VSS}}}
 }
 
 # nets of the left half and their mirror images
