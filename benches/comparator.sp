@@ -104,14 +104,15 @@ CDLB2 dlb2 0 10f
 .control
 set num_threads=1
 
-* Common modes of the three passes, group 1 then group 2. The first pass
-* brackets VCM by 50 mV; the other two span the amplifier's output common
-* mode at the end of a phase in the convert bench, 35 to 200 mV over VCM
-* across the corners and mismatch samples.
-set cmlows  = ( 0.85 1.00 1.10 )
-set cmhighs = ( 0.95 1.05 1.15 )
+* Common modes of the four passes, group 1 then group 2. The first pass
+* brackets VCM by 50 mV, the input pins' range; the fourth brackets it by
+* 20 mV, the amplifier's output common mode at the strobe across the
+* corners. The other two reach 250 mV over VCM, where an earlier amplifier
+* held it.
+set cmlows  = ( 0.85 1.00 1.10 0.88 )
+set cmhighs = ( 0.95 1.05 1.15 0.92 )
 
-foreach pass 1 2 3
+foreach pass 1 2 3 4
   set cml = $cmlows[$pass]
   set cmh = $cmhighs[$pass]
 
@@ -205,6 +206,10 @@ let thr_high_mv_cm110 = $thh1_3
 let thr_high_mv_cm115 = $thh2_3
 let thr_low_mv_cm110  = $thl1_3
 let thr_low_mv_cm115  = $thl2_3
+let thr_high_mv_cm088 = $thh1_4
+let thr_high_mv_cm092 = $thh2_4
+let thr_low_mv_cm088  = $thl1_4
+let thr_low_mv_cm092  = $thl2_4
 let tap_diff_mv = $tapdiff
 let tdec_ns = $tdec
 
@@ -221,6 +226,10 @@ let valid = valid * (thr_high_mv_cm110 gt 51) * (thr_high_mv_cm110 lt 399)
 let valid = valid * (thr_high_mv_cm115 gt 51) * (thr_high_mv_cm115 lt 399)
 let valid = valid * (thr_low_mv_cm110 lt -51) * (thr_low_mv_cm110 gt -399)
 let valid = valid * (thr_low_mv_cm115 lt -51) * (thr_low_mv_cm115 gt -399)
+let valid = valid * (thr_high_mv_cm088 gt 51) * (thr_high_mv_cm088 lt 399)
+let valid = valid * (thr_high_mv_cm092 gt 51) * (thr_high_mv_cm092 lt 399)
+let valid = valid * (thr_low_mv_cm088 lt -51) * (thr_low_mv_cm088 gt -399)
+let valid = valid * (thr_low_mv_cm092 lt -51) * (thr_low_mv_cm092 gt -399)
 if valid eq 0
   echo "comparator: a threshold lies outside the bisection bracket"
 end
@@ -238,6 +247,10 @@ print thr_high_mv_cm110
 print thr_high_mv_cm115
 print thr_low_mv_cm110
 print thr_low_mv_cm115
+print thr_high_mv_cm088
+print thr_high_mv_cm092
+print thr_low_mv_cm088
+print thr_low_mv_cm092
 print tap_diff_mv
 print tdec_ns
 .endc
