@@ -48,11 +48,14 @@ rinn  inns vinn 1k
 * ------------------------------------------------------------------------------
 
 * Idle current comes from a transient over whole clock periods, because a
-* failed operating point would silently fall back to a transient one.
+* failed operating point would silently fall back to a transient one. The
+* average starts 5.5 us in, because the operating point can leave a
+* comparator latch or a kit gate balanced, drawing tens of uA until it
+* resolves within about 2 us.
 .control
 set num_threads=1
-tran 100n 20.5u 0 1u
-meas tran idd_avg avg i(vdd) from=0.5u to=20.5u
+tran 100n 25.5u 0 1u
+meas tran idd_avg avg i(vdd) from=5.5u to=25.5u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
 rusage time

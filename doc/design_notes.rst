@@ -297,6 +297,20 @@ named.
    signoff/cyclic_adc.toml settle --corner C``, extracted). A run at
    ss_cold takes 26 s of analysis instead of 4.
 
+4.9 Power-down current from a balanced operating point
+   At the crossing ff_cold_1v98 the pd bench read 15.2 uA with the
+   amplifier of note 1.8, against 0.011 uA before
+   (``signoff sim crossings/cyclic_adc.toml pd --corner ff_cold_1v98``).
+   A rerun that saved every device current showed 89 uA at the operating
+   point, drawn by both comparators' NOR latches, balanced as in note 2.7,
+   and by a few kit gates of the sequencer left between their levels. All
+   of them resolved within 2 us, after which the macro drew 0.13 uA, and
+   the same deck with more nodes saved read 7.5 uA, so the figure depended
+   on where the operating point happened to land. The bench averaged from
+   0.5 us. It now averages the 20 us from 5.5 us, and reads 0.0066 uA at
+   ff_cold_1v98, 0.366 uA at ff_hot, 0.0045 uA at tt and 0.0035 uA at
+   ss_cold, the same as before at the sign-off corners.
+
 5 Layout
 ========
 
