@@ -183,12 +183,24 @@ CROSSING_CORNERS := ss_cold_rc_typ,ff_hot_1v62,ss_hot_1v62,ff_cold_1v98,sf_typ,f
 CROSSING_BENCHES := settle loop gain comparator switch startup pd
 CROSSING_JOBS    ?= 2
 
+# The headroom at the top of the swing reads devices by their schematic
+# names; the whole conversion runs at the two hot crossings at 1.62 V.
+HEADROOM_CORNERS := ss_cold,ff_hot,ff_hot_1v62
+CONVERT_CROSSINGS := ff_hot_1v62,ss_hot_1v62
+
 .PHONY: crossings
 crossings: build
 	@mkdir -p build
+	rm -rf build/crossings build/crossings_headroom build/crossings_convert
 	set -o pipefail; signoff sim crossings/cyclic_adc.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) --out build/crossings \
 	    2>&1 | tee build/crossings.log
+	set -o pipefail; signoff sim crossings/cyclic_adc.toml headroom --schematic \
+	    --corner $(HEADROOM_CORNERS) -j $(CROSSING_JOBS) --out build/crossings_headroom \
+	    2>&1 | tee -a build/crossings.log
+	set -o pipefail; signoff sim crossings/cyclic_adc.toml convert --samples 0 \
+	    --corner $(CONVERT_CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings_convert \
+	    2>&1 | tee -a build/crossings.log
 	tclsh scripts/crossings_tables.tcl build/crossings.log build/crossings/tables.rst
 
 # ------------------------------------------------------------------------------

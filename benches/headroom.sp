@@ -26,6 +26,8 @@ headroom.sp
 .param rhelp  = 1G
 .param share  = 0.9
 .csparam vcm_level = {vcm}
+.csparam vcmi_level = {vcmi}
+.csparam share_level = {share}
 
 *------------------------------------------------------------------------------
 * Force
@@ -64,8 +66,8 @@ Rpdb   pdb_s   pdb   1k
 xbias  pd pdb ibota vddb 0 bias
 
 * DC feedback network at its resting point
-Vsp    sp      vx    0
-Vsn    sn      vx    0
+Vsp    sp      vx    dc 0 ac 0.5
+Vsn    sn      vx    dc 0 ac -0.5
 
 *------------------------------------------------------------------------------
 * DUT
@@ -104,7 +106,7 @@ Rhs   vs    xdut.cms  {rhelp}
 *------------------------------------------------------------------------------
 * Probe
 *------------------------------------------------------------------------------
-.save v(outp) v(outn) i(vdd)
+.save v(outp) v(outn) v(inp) v(inn) i(vdd)
 
 *------------------------------------------------------------------------------
 * Control
@@ -211,8 +213,91 @@ echo "ME4    $&vds $&vdsat $&margin"
 
 if abs(out_cm - vcm_level) > 0.1
   echo "error: output common mode more than 0.1 V from VCM"
-else
-  print idd_ua out_cm
+  quit 1
+end
+print idd_ua out_cm
+
+* the CMFB's own offset at rest, taken out of the common modes below
+set resting_cm = $&out_cm
+
+* Top of the swing: a full-scale residue, OUTP 0.4 V above and OUTN 0.4 V
+* below the output common mode, with that common mode 30 mV under, at and
+* 30 mV over VCM (the window that the CMFB keeps). The DC feedback network
+* sets the differential output, the CMFB's DC image the common mode.
+alter vsp dc = -0.4
+alter vsn dc = 0.4
+foreach offset -30 0 30
+  setplot const
+  let target = vcm_level + $offset * 1e-3
+  let sense_level = (vcmi_level - share_level * (target - $resting_cm + vcm_level)) / (1 - share_level)
+  alter vs dc = $&sense_level
+  op
+  let out_cm = (v(outp) + v(outn)) / 2
+  let out_diff = v(outp) - v(outn)
+  if abs(out_diff - 0.8) > 0.005 | abs(out_cm - target) > 0.005
+    echo "error: outputs not held at the residue and common mode"
+    quit 1
+  end
+  echo "residue 0.8 V at common mode VCM $offset mV"
+  echo "device     vds_mv   vdsat_mv  margin_mv"
+  let least = 1e6
+  let vds = abs(@m.xdut.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M11    $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm12.msky130_fd_pr__nfet_01v8[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm12.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M12    $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm13.msky130_fd_pr__pfet_01v8[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm13.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M13    $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm14.msky130_fd_pr__pfet_01v8[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm14.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M14    $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M5     $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm6.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M6     $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M9     $&vds $&vdsat $&margin"
+  let vds = abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vds]) * 1000
+  let vdsat = abs(@m.xdut.xota.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+  let margin = vds - vdsat
+  let least = (margin lt least) * margin + (margin ge least) * least
+  echo "M10    $&vds $&vdsat $&margin"
+  if $offset lt 0
+    set margin_name = swing_margin_low_mv
+    set gain_name = swing_gain_low_db
+  end
+  if $offset eq 0
+    set margin_name = swing_margin_mid_mv
+    set gain_name = swing_gain_mid_db
+  end
+  if $offset gt 0
+    set margin_name = swing_margin_high_mv
+    set gain_name = swing_gain_high_db
+  end
+  echo "$margin_name = $&least"
+  ac dec 10 0.1 10
+  let gain_db = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let low_gain_db = gain_db[0]
+  echo "$gain_name = $&low_gain_db"
 end
 .endc
 

@@ -72,28 +72,42 @@ The figures below come from one run with the command
 
 ::
 
-   make crossings CROSSING_JOBS=4
+   make crossings CROSSING_JOBS=3
 
 which calls ``signoff sim crossings/cyclic_adc.toml settle loop gain
-comparator switch startup pd`` at the eight crossings. The run was made at
-commit 7218c4c, where the settle, gain and loop benches simulate the
-amplifier as extracted from its layout (capacitance only), the comparator
-latches carry their 20 fF node capacitors, and the comparator bench bisects
-both thresholds at six common modes from 0.85 to 1.15 V. The tables were
-written by ``scripts/crossings_tables.tcl`` from the run's log; the low
-thresholds are the high ones with the opposite sign to within 0.03 mV, so
-two of them stand for all.
+comparator switch startup pd`` at the eight crossings, then the headroom
+bench with ``--schematic`` at ss_cold, ff_hot and ff_hot_1v62, and the
+convert bench with nominal devices at ff_hot_1v62 and ss_hot_1v62. The run
+was made on the working tree of commit b3849dd, where the settle, gain, loop
+and convert benches simulate the amplifier as extracted from its layout
+(capacitance only) and the headroom bench its schematic. The tables were
+written by ``scripts/crossings_tables.tcl`` from the run's log. The low
+thresholds of the comparator bench are the high ones with the opposite sign
+to within 0.03 mV, so two of them stand for all.
 
 Every block works at every crossing, and every row that these benches serve
-is met with margin. The smallest margins are the common-mode phase margin
-(70.1 degrees against 60, at ss_cold_rc_low, where low capacitors raise the
-unity-gain frequency) and the settling time (0.409 us against 1.2 us, at
-ff_hot_rc_high). The comparator thresholds stay between 167.9 and 222.4 mV
-from 0.85 to 1.15 V common mode, inside the redundancy of +/-200 mV about
-the ideal 200 mV, and the slowest decision is 6.45 ns at ss_cold_rc_typ. The
-multiplexer gate of the comparator reaches 27 kOhm at ss and -40 C, where it
-drives only the input pair's gates. No block was mended and no row was added
-for a crossing.
+is met with margin. The smallest margins are the differential phase margin
+(76.7 degrees against 60, at ss_hot_1v62) and the settling time (0.566 us
+against 1.2 us, at ff_hot_rc_high). The comparator thresholds stay between
+167.9 and 222.4 mV from 0.85 to 1.15 V common mode and between 193.7 and
+209.1 mV at 0.88 and 0.92 V, where the amplifier holds its output common
+mode, inside the redundancy of +/-200 mV about the ideal 200 mV, and the
+slowest decision is 6.45 ns at ss_cold_rc_typ. The multiplexer gate of the
+comparator reaches 27 kOhm at ss and -40 C, where it drives only the input
+pair's gates.
+
+With a full-scale residue of 0.8 V, each output 0.4 V from a common mode
+30 mV over VCM, the least drain-source margin of the second-stage and
+cascode devices is 157 mV at ss_cold and ff_hot and 70 mV at ff_hot_1v62,
+where the second-stage load at the top of the swing has 290 mV across it
+and needs 219 mV; the open-loop gain there is still 92.9 dB. Both hot
+crossings at 1.62 V convert the eight held inputs exactly, with the output
+common mode at the strobe 8.0 mV under and 17.3 mV over VCM.
+
+At ff_cold_1v98 the pd bench first read 15.2 uA, from comparator latches
+and kit gates that the operating point left balanced; they resolve within
+2 us, and the bench now averages from 5.5 us (design notes, 4.9). No block
+was mended and no row was added for a crossing.
 
 3 Figures
 =========
@@ -107,29 +121,29 @@ Settling to 0.8 mV after a 0.8 V step
      - time (us)
      - slew 20 to 80% (V/us)
    * - ss_cold_rc_typ
-     - 0.3227
-     - 4.936
+     - 0.4883
+     - 3.533
    * - ff_hot_1v62
-     - 0.3372
-     - 6.869
+     - 0.4644
+     - 4.509
    * - ss_hot_1v62
-     - 0.3068
-     - 7.364
+     - 0.4121
+     - 4.791
    * - ff_cold_1v98
-     - 0.3261
-     - 5.364
+     - 0.4869
+     - 3.598
    * - sf_typ
-     - 0.307
-     - 6.213
+     - 0.4459
+     - 4.191
    * - fs_typ
-     - 0.3372
-     - 6.293
+     - 0.4778
+     - 4.157
    * - ss_cold_rc_low
-     - 0.2357
-     - 6.796
+     - 0.3589
+     - 4.909
    * - ff_hot_rc_high
-     - 0.4093
-     - 5.617
+     - 0.5665
+     - 3.634
 
 Open-loop gain
 
@@ -141,37 +155,37 @@ Open-loop gain
      - GBW (MHz)
      - supply (uA)
    * - ss_cold_rc_typ
-     - 111.5
-     - 8.488
-     - 50.67
+     - 114.8
+     - 8.002
+     - 51.81
    * - ff_hot_1v62
-     - 100.8
-     - 7.789
-     - 73.16
+     - 101.4
+     - 7.184
+     - 72.76
    * - ss_hot_1v62
-     - 102.2
-     - 8.605
-     - 77.47
+     - 102.9
+     - 8.402
+     - 77.09
    * - ff_cold_1v98
-     - 108.4
-     - 8.334
-     - 52.9
+     - 113.7
+     - 7.66
+     - 52.76
    * - sf_typ
-     - 108.7
-     - 8.681
-     - 62.81
+     - 112.9
+     - 8.25
+     - 62.79
    * - fs_typ
-     - 108.9
-     - 7.838
-     - 63.37
+     - 112.7
+     - 7.048
+     - 63.43
    * - ss_cold_rc_low
-     - 111.5
-     - 11.49
-     - 63.28
+     - 114.4
+     - 11.16
+     - 64.55
    * - ff_hot_rc_high
-     - 102.6
-     - 6.387
-     - 65.51
+     - 105.5
+     - 5.905
+     - 64.29
 
 Loop phase margins at the MDAC feedback factor
 
@@ -183,37 +197,37 @@ Loop phase margins at the MDAC feedback factor
      - unity gain (MHz)
      - common mode (deg)
    * - ss_cold_rc_typ
-     - 87.63
-     - 3.749
-     - 71.99
+     - 78.78
+     - 2.473
+     - 76.47
    * - ff_hot_1v62
-     - 88.04
-     - 3.386
-     - 73.69
+     - 78.18
+     - 2.217
+     - 78.13
    * - ss_hot_1v62
-     - 87.55
-     - 3.731
-     - 71.25
+     - 76.67
+     - 2.474
+     - 75.81
    * - ff_cold_1v98
-     - 88.55
-     - 3.683
-     - 75.49
+     - 79.87
+     - 2.422
+     - 78.67
    * - sf_typ
-     - 88.38
-     - 3.823
-     - 73.11
+     - 78.58
+     - 2.515
+     - 77.28
    * - fs_typ
-     - 88.41
-     - 3.438
-     - 75.09
+     - 79.46
+     - 2.292
+     - 78.58
    * - ss_cold_rc_low
-     - 87.13
-     - 4.98
-     - 70.09
+     - 77.63
+     - 3.286
+     - 75.33
    * - ff_hot_rc_high
-     - 88.41
-     - 2.824
-     - 75.67
+     - 78.82
+     - 1.855
+     - 79
 
 Comparator thresholds and decision time
 
@@ -367,19 +381,89 @@ Power-down supply current
    * - Crossing
      - current (uA)
    * - ss_cold_rc_typ
-     - 0.001548
+     - 0.003457
    * - ff_hot_1v62
-     - 0.05868
+     - 0.2392
    * - ss_hot_1v62
-     - 0.005682
+     - 0.009103
    * - ff_cold_1v98
-     - 0.01099
+     - 0.006646
    * - sf_typ
-     - 0.002544
+     - 0.004993
    * - fs_typ
-     - 0.003163
+     - 0.004674
    * - ss_cold_rc_low
-     - 0.001548
+     - 0.003457
    * - ff_hot_rc_high
-     - 0.09492
+     - 0.3663
+
+Least drain-source margin of the second-stage and cascode devices, and the open-loop gain, with a 0.8 V residue at VCM - 30 mV, VCM and VCM + 30 mV (schematic)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - margin at -30 mV (mV)
+     - margin at VCM (mV)
+     - margin at +30 mV (mV)
+     - gain at -30 mV (dB)
+     - gain at VCM (dB)
+     - gain at +30 mV (dB)
+   * - ss_cold
+     - 217.1
+     - 187
+     - 156.9
+     - 112.9
+     - 112.7
+     - 112.2
+   * - ff_hot
+     - 157.4
+     - 157.2
+     - 156.9
+     - 93.33
+     - 95.28
+     - 96.89
+   * - ff_hot_1v62
+     - 102.7
+     - 100.2
+     - 70.1
+     - 95.16
+     - 94.6
+     - 92.91
+
+Codes of eight held inputs at the centres of codes 40 to 980, nominal devices
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - at 40
+     - at 170
+     - at 300
+     - at 430
+     - at 560
+     - at 690
+     - at 820
+     - at 980
+     - common mode at the strobe (mV)
+   * - ff_hot_1v62
+     - 40
+     - 170
+     - 300
+     - 430
+     - 560
+     - 690
+     - 820
+     - 980
+     - -7.962
+   * - ss_hot_1v62
+     - 40
+     - 170
+     - 300
+     - 430
+     - 560
+     - 690
+     - 820
+     - 980
+     - 17.3
 

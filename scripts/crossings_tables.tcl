@@ -13,10 +13,17 @@ if {[llength $argv] != 2} {
 }
 lassign $argv logPath outputPath
 
-set corners {
+set crossings {
     ss_cold_rc_typ ff_hot_1v62 ss_hot_1v62 ff_cold_1v98
     sf_typ fs_typ ss_cold_rc_low ff_hot_rc_high
 }
+
+# The headroom at the top of the swing runs at the two sign-off corners that
+# bound it and at the hot crossing with the low supply; the whole conversion
+# at the two hot crossings with the low supply.
+set cornersOf [dict create \
+    headroom {ss_cold ff_hot ff_hot_1v62} \
+    convert  {ff_hot_1v62 ss_hot_1v62}]
 
 # bench, title, then figure and column heading pairs
 set tables {
@@ -37,6 +44,13 @@ set tables {
                {time_us "time (us)" ibota_ua "IBOTA (uA)"}
     pd         "Power-down supply current"
                {idd_ua "current (uA)"}
+    headroom   "Least drain-source margin of the second-stage and cascode devices, and the open-loop gain, with a 0.8 V residue at VCM - 30 mV, VCM and VCM + 30 mV (schematic)"
+               {swing_margin_low_mv "margin at -30 mV (mV)" swing_margin_mid_mv "margin at VCM (mV)"
+                swing_margin_high_mv "margin at +30 mV (mV)" swing_gain_low_db "gain at -30 mV (dB)"
+                swing_gain_mid_db "gain at VCM (dB)" swing_gain_high_db "gain at +30 mV (dB)"}
+    convert    "Codes of eight held inputs at the centres of codes 40 to 980, nominal devices"
+               {code0 "at 40" code1 "at 170" code2 "at 300" code3 "at 430" code4 "at 560" code5 "at 690"
+                code6 "at 820" code7 "at 980" cm_mean_mv "common mode at the strobe (mV)"}
 }
 
 # ------------------------------------------------------------------------------
@@ -71,6 +85,10 @@ foreach {bench title columns} $tables {
     lappend lines "   * - Crossing"
     foreach {name heading} $columns {
         lappend lines "     - $heading"
+    }
+    set corners $crossings
+    if {[dict exists $cornersOf $bench]} {
+        set corners [dict get $cornersOf $bench]
     }
     foreach corner $corners {
         lappend lines "   * - $corner"
