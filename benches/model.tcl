@@ -16,6 +16,7 @@ set sineAmplitude 0.79
 set rampCount     65536
 set rampFrom      -0.81
 set rampTo        0.81
+set inputCommon   0.9
 set seed          1
 
 namespace import ::adcmeas::script::*
@@ -68,9 +69,13 @@ proc finishDeck {run} {
     return $output
 }
 
-# Runs a bench deck in a folder of its own name, and returns the output
-proc runDeck {name {overrides {}}} {
-    return [finishDeck [startDeck $name $name $overrides]]
+# Runs a bench deck in FOLDER, by default one of the deck's name, and
+# returns the output
+proc runDeck {name {overrides {}} {folder {}}} {
+    if {$folder eq ""} {
+        set folder $name
+    }
+    return [finishDeck [startDeck $name $folder $overrides]]
 }
 
 # the last "NAME = number" line of an output
@@ -114,6 +119,12 @@ set tau [dict get $shape tau]
 set loopGain [expr {10.0 ** ([figure [runDeck loop] dm_dc_gain_db] / 20.0)}]
 set stageGain [expr {2.0 / (1.0 + 1.0 / $loopGain)}]
 
+# The first decision compares the input pins, which sit at their own common
+# mode, so both thresholds are also bisected there
+set thresholds [runDeck threshold [list cm $inputCommon] threshold_input]
+set inputHigh [expr {[figure $thresholds high_mv] * 1e-3}]
+set inputLow [expr {[figure $thresholds low_mv] * 1e-3}]
+
 # Input-referred noise of each sample: the amplifier's closed-loop output
 # noise from .noise over the stage gain, and kT/C of one side's Cs + Cf,
 # differential. Both are estimates.
@@ -127,12 +138,14 @@ set noise [expr {sqrt(($outputNoise / $stageGain) ** 2 + 2.0 * $boltzmann * $kel
 
 set inputs {}
 set transistorCodes {}
+set transistorResidues {}
 set commonSum 0.0
 foreach run $pairs {
     set converted [finishDeck $run]
     for {set k 0} {$k < 2} {incr k} {
         lappend inputs [figure $converted vin$k]
         lappend transistorCodes [expr {round([figure $converted code$k])}]
+        lappend transistorResidues [figure $converted residue_mv$k]
     }
     set commonSum [expr {$commonSum + [figure $converted cm_mean_mv]}]
 }
@@ -155,6 +168,8 @@ set parameters [dict create \
     TAU            $tau \
     THRESHOLD_HIGH $thresholdHigh \
     THRESHOLD_LOW  $thresholdLow \
+    INPUT_HIGH     $inputHigh \
+    INPUT_LOW      $inputLow \
     NOISE_RMS      $noise \
     SEED           $seed]
 
@@ -194,14 +209,20 @@ proc runModel {vvp name arguments} {
 }
 
 set inputPath [file join $runDir held.inputs]
+set residuePath [file join $runDir held.residues]
 spill $inputPath [join $inputs \n]
-set modelCodes [runModel $quiet held [list +mode=held +inputs=$inputPath]]
-if {[llength $modelCodes] != 4} {
-    fail "the model gave [llength $modelCodes] codes for 4 inputs"
+file delete $residuePath
+set modelCodes [runModel $quiet held [list +mode=held +inputs=$inputPath +residues=$residuePath]]
+set modelResidues [string trim [slurp $residuePath]]
+if {[llength $modelCodes] != 4 || [llength $modelResidues] != 4} {
+    fail "the model gave [llength $modelCodes] codes and [llength $modelResidues] residues for 4 inputs"
 }
 set codeError 0
-foreach model $modelCodes transistor $transistorCodes {
+set residueError 0.0
+foreach model $modelCodes transistor $transistorCodes \
+        modelResidue $modelResidues transistorResidue $transistorResidues {
     set codeError [expr {max($codeError, abs($model - $transistor))}]
+    set residueError [expr {max($residueError, abs($modelResidue - $transistorResidue))}]
 }
 
 # 1 kHz sine: a prime number of cycles in the record, so no window is needed
@@ -230,11 +251,19 @@ puts [format "slew_v_per_us = %.4g"     [expr {$slewRate * 1e-6}]]
 puts [format "tau_ns = %.4g"            [expr {$tau * 1e9}]]
 puts [format "threshold_high_mv = %.2f" [expr {$thresholdHigh * 1e3}]]
 puts [format "threshold_low_mv = %.2f"  [expr {$thresholdLow * 1e3}]]
+puts [format "input_high_mv = %.2f"     [expr {$inputHigh * 1e3}]]
+puts [format "input_low_mv = %.2f"      [expr {$inputLow * 1e3}]]
 puts [format "noise_uv = %.1f"          [expr {$noise * 1e6}]]
 puts [format "output_cm_v = %.4f"       $outputCommon]
-puts "transistor codes: $transistorCodes"
-puts "model codes:      [join $modelCodes]"
+puts [format "%-11s %-16s %-11s %-22s %s" input_v code_transistor code_model \
+    residue_transistor_mv residue_model_mv]
+foreach input $inputs transistor $transistorCodes model $modelCodes \
+        transistorResidue $transistorResidues modelResidue $modelResidues {
+    puts [format "%-11.7f %-16d %-11d %-22.3f %.3f" $input $transistor $model \
+        $transistorResidue $modelResidue]
+}
 puts [format "sine_hz = %.2f"           $frequency]
 puts "code_error_lsb = $codeError"
+puts [format "residue_error_mv = %.3f"  $residueError]
 puts [format "sndr_db = %.2f"           [dict get $spectrum sndr_db]]
 puts [format "dnl_lsb = %.3f"           [dict get $density dnl_max]]

@@ -32,14 +32,16 @@ model_convert: whole macro, two of four held DC inputs for the model
 .param first    = 18.8333u
 .param spacing  = {12*period}
 
-* inputs at the centres of codes 75, 390, 645 and 930; a run converts the
+* Inputs a fifth of an LSB from code edges, which lie an eighth of an LSB
+* under a plain quantiser's (design notes, 6.2): near both ends of the range
+* and near both first-stage thresholds, where d1 changes. A run converts the
 * pair that pair selects, 0 for the first two and 1 for the last two, so that
-* the model bench can run both pairs at once
+* the model bench can run both pairs at once.
 .param pair = 0
-.param in0  = {(75  - 511.5)*lsb}
-.param in1  = {(390 - 511.5)*lsb}
-.param in2  = {(645 - 511.5)*lsb}
-.param in3  = {(930 - 511.5)*lsb}
+.param in0  = {(5    - 512.125 + 0.2)*lsb}
+.param in1  = {(388  - 512.125 - 0.2)*lsb}
+.param in2  = {(644  - 512.125 + 0.2)*lsb}
+.param in3  = {(1019 - 512.125 - 0.2)*lsb}
 .param vin0 = {in0 + pair*(in2 - in0)}
 .param vin1 = {in1 + pair*(in3 - in1)}
 .param stop = {first + 2*spacing + 3u}
@@ -73,7 +75,7 @@ rinn  inns vinn 1k
 * ------------------------------------------------------------------------------
 
 .save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
-.save v(xcore.outp) v(xcore.outn) v(vcm) v(run)
+.save v(xcore.outp) v(xcore.outn) v(xcore.strb) v(vcm) v(run)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -95,6 +97,26 @@ while k < 2
   echo "code$&k = $&code"
   let volts = inputs[k]
   echo "vin$&k = $&volts"
+  let k = k + 1
+end
+
+* First residue of each conversion, 1 ns before the strobe that ends its
+* first amplify phase, half a period after period 2 starts
+let vd = v(xcore.outp) - v(xcore.outn)
+let half = 0.5*v(vdd)[0]
+let k = 0
+while k < 2
+  let from = first + k*spacing + 2*period
+  let at = -1
+  meas tran at when v(xcore.strb)=$&half rise=1 from=$&from
+  if at < 0
+    echo "error: no strobe after the first amplify phase of conversion $&k"
+    quit 1
+  end
+  let before = at - 1n
+  meas tran residue find vd at=$&before
+  let residue_mv = residue*1e3
+  echo "residue_mv$&k = $&residue_mv"
   let k = k + 1
 end
 

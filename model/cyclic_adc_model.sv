@@ -5,13 +5,15 @@
 `timescale 1ns/1ps
 
 module cyclic_adc_model #(
-    parameter real    STAGE_GAIN     = 2.0,      // residue gain, from the loop gain
-    parameter real    SLEW_RATE      = 6.25e6,   // V/s, differential output
-    parameter real    TAU            = 42.8e-9,  // s, linear settling
-    parameter real    THRESHOLD_HIGH = 0.2,      // V, differential
-    parameter real    THRESHOLD_LOW  = -0.2,     // V, differential
-    parameter real    NOISE_RMS      = 0.0,      // V, input-referred, each sample
-    parameter real    AMPLIFY_DELAY  = 20e-9,    // s, CLK fall to phase A
+    parameter real    STAGE_GAIN     = 2.0,            // residue gain
+    parameter real    SLEW_RATE      = 6.25e6,         // V/s, differential output
+    parameter real    TAU            = 42.8e-9,        // s, linear settling
+    parameter real    THRESHOLD_HIGH = 0.2,            // V, differential, on residues
+    parameter real    THRESHOLD_LOW  = -0.2,           // V, differential, on residues
+    parameter real    INPUT_HIGH     = THRESHOLD_HIGH, // V, on the input pins
+    parameter real    INPUT_LOW      = THRESHOLD_LOW,  // V, on the input pins
+    parameter real    NOISE_RMS      = 0.0,            // V, input-referred, each sample
+    parameter real    AMPLIFY_DELAY  = 20e-9,          // s, CLK fall to phase A
     parameter integer SEED           = 1
 ) (
     input  real        vinp,
@@ -134,8 +136,8 @@ module cyclic_adc_model #(
         residue    = (amplify_a || amplify_b) ? settled(target, $realtime * 1e-9 - amplify_start) : 0.0;
 
         if (select_input) begin
-            dec_high <= input_diff > THRESHOLD_HIGH;
-            dec_low  <= input_diff > THRESHOLD_LOW;
+            dec_high <= input_diff > INPUT_HIGH;
+            dec_low  <= input_diff > INPUT_LOW;
         end else begin
             dec_high <= residue > THRESHOLD_HIGH;
             dec_low  <= residue > THRESHOLD_LOW;

@@ -10,6 +10,8 @@ module model_bench #(
     parameter real    TAU            = 42.8e-9,
     parameter real    THRESHOLD_HIGH = 0.2,
     parameter real    THRESHOLD_LOW  = -0.2,
+    parameter real    INPUT_HIGH     = THRESHOLD_HIGH,
+    parameter real    INPUT_LOW      = THRESHOLD_LOW,
     parameter real    NOISE_RMS      = 0.0,
     parameter real    AMPLIFY_DELAY  = 20e-9,
     parameter integer SEED           = 1
@@ -30,6 +32,8 @@ module model_bench #(
         .TAU            (TAU),
         .THRESHOLD_HIGH (THRESHOLD_HIGH),
         .THRESHOLD_LOW  (THRESHOLD_LOW),
+        .INPUT_HIGH     (INPUT_HIGH),
+        .INPUT_LOW      (INPUT_LOW),
         .NOISE_RMS      (NOISE_RMS),
         .AMPLIFY_DELAY  (AMPLIFY_DELAY),
         .SEED           (SEED)
@@ -51,8 +55,8 @@ module model_bench #(
     // Stimulus
     // -------------------------------------------------------------------------
 
-    string  mode, input_path, code_path;
-    integer count, input_file, code_file, status;
+    string  mode, input_path, code_path, residue_path;
+    integer count, input_file, code_file, residue_file, status;
     real    amplitude, frequency, ramp_from, ramp_to, ramp_start, ramp_time;
 
     // input as a function of time for the sine and ramp modes
@@ -83,7 +87,22 @@ module model_bench #(
         end
     end
 
+    // First residue of each held conversion, in mV, at the strobe that ends
+    // its first amplify phase
+    logic awaiting_residue = 1'b0;
+
+    always @(posedge dut.track_a)
+        awaiting_residue = 1'b1;
+
+    always @(posedge clk)
+        if (awaiting_residue && dut.amplify_a) begin
+            awaiting_residue = 1'b0;
+            #1 if (residue_file != 0)
+                $fdisplay(residue_file, "%.6f", dut.residue * 1e3);
+        end
+
     initial begin
+        residue_file = 0;
         if (!$value$plusargs("mode=%s", mode))   mode = "held";
         if (!$value$plusargs("codes=%s", code_path)) begin
             $display("model_bench: no +codes= file given");
@@ -115,6 +134,8 @@ module model_bench #(
                 $display("model_bench: held mode needs +inputs=");
                 $fatal(1);
             end
+            if ($value$plusargs("residues=%s", residue_path))
+                residue_file = $fopen(residue_path, "w");
             input_file = $fopen(input_path, "r");
             if (input_file == 0) begin
                 $display("model_bench: cannot read %s", input_path);
@@ -129,6 +150,8 @@ module model_bench #(
                 count = count + 1;
             end
             $fclose(input_file);
+            if (residue_file != 0)
+                $fclose(residue_file);
             if (count == 0) begin
                 $display("model_bench: %s holds no input", input_path);
                 $fatal(1);
