@@ -12,6 +12,7 @@ module cyclic_adc_model #(
     parameter real    THRESHOLD_LOW  = -0.2,           // V, differential, on residues
     parameter real    INPUT_HIGH     = THRESHOLD_HIGH, // V, on the input pins
     parameter real    INPUT_LOW      = THRESHOLD_LOW,  // V, on the input pins
+    parameter real    OFFSET         = 0.0,            // V, amplifier's, referred to the held value
     parameter real    NOISE_RMS      = 0.0,            // V, input-referred, each sample
     parameter real    AMPLIFY_DELAY  = 20e-9,          // s, CLK fall to phase A
     parameter integer SEED           = 1
@@ -89,8 +90,11 @@ module cyclic_adc_model #(
     end
 
     // Residue at the end of phase A, amplified from reset:
-    // V' = G (V - d Vref/2), reached by slewing at SLEW_RATE until the
-    // remaining step is SLEW_RATE*TAU, then exponentially with TAU.
+    // V' = G (V - d Vref/2 + OFFSET), reached by slewing at SLEW_RATE until
+    // the remaining step is SLEW_RATE*TAU, then exponentially with TAU. The
+    // amplifier's inputs are reset to VCMI, so its offset is not stored and
+    // enters every amplify phase, which puts about twice OFFSET at the
+    // converter's input.
     function automatic real settled(input real final_value, input real duration);
         real size, knee, slewing;
         size = (final_value < 0.0) ? -final_value : final_value;
@@ -123,9 +127,9 @@ module cyclic_adc_model #(
         amplify_start = $realtime * 1e-9 + AMPLIFY_DELAY - 1e-9;
         reference     = vrefp - vrefn;
         if (amplify_a)
-            target = STAGE_GAIN * (held_a - digit(dac_pos_a, dac_neg_a) * reference / 2.0);
+            target = STAGE_GAIN * (held_a - digit(dac_pos_a, dac_neg_a) * reference / 2.0 + OFFSET);
         else if (amplify_b)
-            target = STAGE_GAIN * (held_b - digit(dac_pos_b, dac_neg_b) * reference / 2.0);
+            target = STAGE_GAIN * (held_b - digit(dac_pos_b, dac_neg_b) * reference / 2.0 + OFFSET);
         else
             target = 0.0;
     end

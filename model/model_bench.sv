@@ -12,6 +12,7 @@ module model_bench #(
     parameter real    THRESHOLD_LOW  = -0.2,
     parameter real    INPUT_HIGH     = THRESHOLD_HIGH,
     parameter real    INPUT_LOW      = THRESHOLD_LOW,
+    parameter real    OFFSET         = 0.0,
     parameter real    NOISE_RMS      = 0.0,
     parameter real    AMPLIFY_DELAY  = 20e-9,
     parameter integer SEED           = 1
@@ -34,6 +35,7 @@ module model_bench #(
         .THRESHOLD_LOW  (THRESHOLD_LOW),
         .INPUT_HIGH     (INPUT_HIGH),
         .INPUT_LOW      (INPUT_LOW),
+        .OFFSET         (OFFSET),
         .NOISE_RMS      (NOISE_RMS),
         .AMPLIFY_DELAY  (AMPLIFY_DELAY),
         .SEED           (SEED)
