@@ -17,9 +17,16 @@ set rampCount     65536
 set rampFrom      -0.81
 set rampTo        0.81
 set inputCommon   0.9
+set reference     0.8
+set phases        10
 set seed          1
 
-namespace import ::adcmeas::script::*
+# One conversion whose residues take both signs in both capacitor sets, which
+# gives the stage gain and offset. It is the convert bench's first input, the
+# centre of code 40.
+set fitInput [expr {(40 - 511.5) * $lsb}]
+
+namespace import ::adcmeas::script::* ::adcmeas::runs::*
 ::adcmeas::script::setup model
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
@@ -28,75 +35,20 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
     }
 }
 set runDir $env(SIGNOFF_DIR)
-
-# Starts a bench deck of the project on the sign-off's netlists in FOLDER of
-# the run folder, with the .param lines of OVERRIDES replaced, and returns the
-# run: the deck's name, its folder and the pipe of its ngspice process.
-proc startDeck {name folder {overrides {}}} {
-    global root runDir env
-    set path [file join $runDir $folder]
-    file mkdir $path
-    if {[catch {
-        ::adcmeas::deck::signoff [file join $root benches $name.sp] $root \
-            $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
-    } deck]} {
-        fail $deck
-    }
-    dict for {parameter value} $overrides {
-        if {![regsub -line "^\\.param\\s+$parameter\\s*=.*$" $deck ".param $parameter = $value" deck]} {
-            fail "$name.sp sets no parameter $parameter"
-        }
-    }
-    spill [file join $path $name.sp] $deck
-    # the shell writes ngspice's output to the log and exits with its status,
-    # which close then reports
-    cd $path
-    set pipe [open [list |sh -c {ngspice -b "$1" < /dev/null > "$2" 2>&1} \
-        sh $name.sp $name.log] r]
-    cd $runDir
-    return [list $name $path $pipe]
-}
-
-# Waits for a run that startDeck started to end, and returns its output
-proc finishDeck {run} {
-    lassign $run name path pipe
-    set status [catch {close $pipe}]
-    set log [file join $path $name.log]
-    set output [slurp $log]
-    if {$status || [regexp -line -nocase {^\s*error|error:} $output]} {
-        fail "ngspice failed on $name.sp, see $log"
-    }
-    return $output
-}
-
-# Runs a bench deck in FOLDER, by default one of the deck's name, and
-# returns the output
-proc runDeck {name {overrides {}} {folder {}}} {
-    if {$folder eq ""} {
-        set folder $name
-    }
-    return [finishDeck [startDeck $name $folder $overrides]]
-}
-
-# the last "NAME = number" line of an output
-proc figure {output name} {
-    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $output]
-    if {[llength $found] == 0 || ![string is double -strict [lindex $found end]]} {
-        fail "no figure $name in the output"
-    }
-    return [lindex $found end]
-}
+::adcmeas::runs::setup $root $runDir
 
 # ------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------
 
 # The transistor conversion needs none of the block runs, so its two pairs of
-# held inputs start first, one ngspice run each, and run beside them.
+# held inputs start first, one ngspice run each, and run beside them, as does
+# the shorter residue run of the whole macro.
 set pairs {}
 foreach pair {0 1} {
     lappend pairs [startDeck model_convert model_convert_$pair [list pair $pair]]
 }
+set stageRun [startDeck residue residue [list vin [format %.9f $fitInput]]]
 
 # slew rate and time constant of one amplify phase
 runDeck settle
@@ -115,9 +67,10 @@ if {[catch {
 set slewRate [dict get $shape slew]
 set tau [dict get $shape tau]
 
-# stage gain from the differential loop gain at DC
+# stage gain from the differential loop gain at DC, which leaves out the
+# capacitors and switches
 set loopGain [expr {10.0 ** ([figure [runDeck loop] dm_dc_gain_db] / 20.0)}]
-set stageGain [expr {2.0 / (1.0 + 1.0 / $loopGain)}]
+set loopStageGain [expr {2.0 / (1.0 + 1.0 / $loopGain)}]
 
 # The first decision compares the input pins, which sit at their own common
 # mode, so both thresholds are also bisected there
@@ -125,10 +78,22 @@ set thresholds [runDeck threshold [list cm $inputCommon] threshold_input]
 set inputHigh [expr {[figure $thresholds high_mv] * 1e-3}]
 set inputLow [expr {[figure $thresholds low_mv] * 1e-3}]
 
+set outputNoise [expr {[figure [runDeck gain] out_noise_uv] * 1e-6}]
+
+# Stage gain and offset from the residues of the whole macro: each amplify
+# phase against the value that it held, the offset referred to that value
+if {[catch {
+    set chain [::adcmeas::stage::chain [finishDeck $stageRun] $phases]
+    ::adcmeas::stage::fit $fitInput [dict get $chain digits] [dict get $chain residues] $reference
+} stage]} {
+    fail "residue run: $stage"
+}
+set stageGain [dict get $stage gain]
+set offset [dict get $stage offset]
+
 # Input-referred noise of each sample: the amplifier's closed-loop output
 # noise from .noise over the stage gain, and kT/C of one side's Cs + Cf,
 # differential. Both are estimates.
-set outputNoise [expr {[figure [runDeck gain] out_noise_uv] * 1e-6}]
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set noise [expr {sqrt(($outputNoise / $stageGain) ** 2 + 2.0 * $boltzmann * $kelvin / $sampleCap)}]
 
@@ -170,60 +135,19 @@ set parameters [dict create \
     THRESHOLD_LOW  $thresholdLow \
     INPUT_HIGH     $inputHigh \
     INPUT_LOW      $inputLow \
+    OFFSET         $offset \
     NOISE_RMS      $noise \
     SEED           $seed]
 
 # The transistor run is noiseless, so the model that it is held against is
+# The transistor run is noiseless, so the model that it is held against is
 # built without noise too; the sine and the ramp keep the noise.
-proc buildModel {name parameters} {
-    global root runDir
-    set defines {}
-    dict for {parameter value} $parameters {
-        lappend defines -P model_bench.$parameter=$value
-    }
-    set vvp [file join $runDir $name.vvp]
-    if {[catch {
-        exec iverilog -g2012 -s model_bench -o $vvp {*}$defines \
-            [file join $root model model_bench.sv] [file join $root model cyclic_adc_model.sv] \
-            [file join $root rtl sequencer.sv] 2>@1
-    } message]} {
-        fail "iverilog: $message"
-    }
-    return $vvp
-}
 set noisy [buildModel model $parameters]
 set quiet [buildModel model_quiet [dict replace $parameters NOISE_RMS 0.0]]
 
-# Runs the model bench with ARGUMENTS and returns the codes it wrote
-proc runModel {vvp name arguments} {
-    global runDir
-    set codePath [file join $runDir $name.codes]
-    file delete $codePath
-    if {[catch {exec vvp -n $vvp +codes=$codePath {*}$arguments 2>@1} message]} {
-        fail "model run $name: $message"
-    }
-    if {![regexp {codes written} $message]} {
-        fail "model run $name ended early: $message"
-    }
-    return [string trim [slurp $codePath]]
-}
-
-set inputPath [file join $runDir held.inputs]
-set residuePath [file join $runDir held.residues]
-spill $inputPath [join $inputs \n]
-file delete $residuePath
-set modelCodes [runModel $quiet held [list +mode=held +inputs=$inputPath +residues=$residuePath]]
-set modelResidues [string trim [slurp $residuePath]]
-if {[llength $modelCodes] != 4 || [llength $modelResidues] != 4} {
-    fail "the model gave [llength $modelCodes] codes and [llength $modelResidues] residues for 4 inputs"
-}
-set codeError 0
-set residueError 0.0
-foreach model $modelCodes transistor $transistorCodes \
-        modelResidue $modelResidues transistorResidue $transistorResidues {
-    set codeError [expr {max($codeError, abs($model - $transistor))}]
-    set residueError [expr {max($residueError, abs($modelResidue - $transistorResidue))}]
-}
+lassign [runHeld $quiet held $inputs] modelCodes modelResidues
+set codeError [expr {round([::adcmeas::stage::worst $modelCodes $transistorCodes])}]
+set residueError [::adcmeas::stage::worst $modelResidues $transistorResidues]
 
 # 1 kHz sine: a prime number of cycles in the record, so no window is needed
 set sampleRate [expr {1.0 / (12 * 3333.333e-9)}]
@@ -247,6 +171,9 @@ if {[catch {::adcmeas::density::dnl $rampCodes 10} density]} {
 # ------------------------------------------------------------------------------
 
 puts [format "stage_gain = %.6f"        $stageGain]
+puts [format "loop_stage_gain = %.6f"   $loopStageGain]
+puts [format "offset_mv = %.4f"         [expr {$offset * 1e3}]]
+puts [format "fit_rms_mv = %.3f"        [expr {[dict get $stage rms] * 1e3}]]
 puts [format "slew_v_per_us = %.4g"     [expr {$slewRate * 1e-6}]]
 puts [format "tau_ns = %.4g"            [expr {$tau * 1e9}]]
 puts [format "threshold_high_mv = %.2f" [expr {$thresholdHigh * 1e3}]]

@@ -34,14 +34,17 @@ model_convert: whole macro, two of four held DC inputs for the model
 
 * Inputs a fifth of an LSB from code edges, which lie an eighth of an LSB
 * under a plain quantiser's (design notes, 6.2): near both ends of the range
-* and near both first-stage thresholds, where d1 changes. A run converts the
-* pair that pair selects, 0 for the first two and 1 for the last two, so that
-* the model bench can run both pairs at once.
+* and near both first-stage thresholds, where d1 changes. The stage gain of
+* about 2.0008 moves the edges near the ends by about a fifth of an LSB, down
+* at the top and up at the bottom, so each end input sits on the side that
+* this leaves clear (design notes, 6.16). A run converts the pair that pair
+* selects, 0 for the first two and 1 for the last two, so that the model
+* bench can run both pairs at once.
 .param pair = 0
-.param in0  = {(5    - 512.125 + 0.2)*lsb}
+.param in0  = {(6    - 512.125 - 0.2)*lsb}
 .param in1  = {(388  - 512.125 - 0.2)*lsb}
 .param in2  = {(644  - 512.125 + 0.2)*lsb}
-.param in3  = {(1019 - 512.125 - 0.2)*lsb}
+.param in3  = {(1019 - 512.125 + 0.2)*lsb}
 .param vin0 = {in0 + pair*(in2 - in0)}
 .param vin1 = {in1 + pair*(in3 - in1)}
 .param stop = {first + 2*spacing + 3u}

@@ -13,9 +13,10 @@ residue: whole macro converting one held input, with its residues
 * Options
 * ------------------------------------------------------------------------------
 
-* Same tolerances and step limit as the convert bench, so the residues are
-* those that its codes come from
+* Same tolerances, step limit, solver and bypass as the convert bench, so the
+* residues are those that its codes come from (design notes, 6.11)
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
+.option klu bypass=1
 
 * ------------------------------------------------------------------------------
 * Parameters
