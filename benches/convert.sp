@@ -87,7 +87,7 @@ rinn  inns vinn 1k
 * ------------------------------------------------------------------------------
 
 .save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid) i(vdd)
-.save v(xcore.outp) v(xcore.outn) v(vcm) v(run) v(dh) v(dl)
+.save v(xcore.outp) v(xcore.outn) v(xcore.strb) v(vcm) v(run) v(dh) v(dl)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -127,6 +127,10 @@ while k < 8
   echo "vin$&k = $&volts"
   let k = k + 1
 end
+
+* first residue of each conversion
+let conversions = 8
+.include read_residues.sp
 
 * output common mode in each amplify phase
 .include read_cm.sp

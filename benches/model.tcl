@@ -51,19 +51,7 @@ foreach pair {0 1} {
 set stageRun [startDeck residue residue [list vin [format %.9f $fitInput]]]
 
 # slew rate and time constant of one amplify phase
-runDeck settle
-if {[catch {
-    set folder [file join $runDir settle]
-    set t0 [string trim [slurp [file join $folder settle.t0]]]
-    set data [::adcmeas::raw::read [file join $folder settle.raw]]
-    set times [::adcmeas::raw::vector $data "Transient Analysis" time]
-    set positive [::adcmeas::raw::vector $data "Transient Analysis" v(outp)]
-    set negative [::adcmeas::raw::vector $data "Transient Analysis" v(outn)]
-    set output [lmap plus $positive minus $negative {expr {$plus - $minus}}]
-    set shape [::adcmeas::settle::fit $times $output $t0]
-} message]} {
-    fail "settle: $message"
-}
+set shape [settleShape]
 set slewRate [dict get $shape slew]
 set tau [dict get $shape tau]
 

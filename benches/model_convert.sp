@@ -103,25 +103,9 @@ while k < 2
   let k = k + 1
 end
 
-* First residue of each conversion, 1 ns before the strobe that ends its
-* first amplify phase, half a period after period 2 starts
-let vd = v(xcore.outp) - v(xcore.outn)
-let half = 0.5*v(vdd)[0]
-let k = 0
-while k < 2
-  let from = first + k*spacing + 2*period
-  let at = -1
-  meas tran at when v(xcore.strb)=$&half rise=1 from=$&from
-  if at < 0
-    echo "error: no strobe after the first amplify phase of conversion $&k"
-    quit 1
-  end
-  let before = at - 1n
-  meas tran residue find vd at=$&before
-  let residue_mv = residue*1e3
-  echo "residue_mv$&k = $&residue_mv"
-  let k = k + 1
-end
+* first residue of each conversion
+let conversions = 2
+.include read_residues.sp
 
 * output common mode in each amplify phase
 let until = first + 2*spacing

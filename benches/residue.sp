@@ -31,6 +31,7 @@ residue: whole macro converting one held input, with its residues
 .param vin     = 0
 .param stop    = {first + spacing + 1.5u}
 
+.csparam tclk    = {tclk}
 .csparam first   = {first}
 .csparam spacing = {spacing}
 .csparam stop    = {stop}
@@ -58,6 +59,7 @@ rinn  inns vinn 1k
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 .save v(xcore.outp) v(xcore.outn) v(xcore.strb) v(dh) v(dl) v(clk)
+.save v(vdd) v(vcm) v(run)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -108,6 +110,10 @@ end
 * converter reads an error of plus or minus 0.5
 let code_error_lsb = code - (vin/lsb + 511.5)
 print code code_error_lsb
+
+* output common mode in each amplify phase
+let until = first + spacing
+.include read_cm.sp
 .endc
 
 .end

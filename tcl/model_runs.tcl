@@ -5,7 +5,7 @@
 package provide adcmeas 1.0
 
 namespace eval ::adcmeas::runs {
-    namespace export startDeck finishDeck runDeck figure buildModel runModel runHeld
+    namespace export startDeck finishDeck runDeck figure settleShape buildModel runModel runHeld
     variable root   {}
     variable runDir {}
 }
@@ -75,6 +75,26 @@ proc ::adcmeas::runs::figure {output name} {
         ::adcmeas::script::fail "no figure $name in the output"
     }
     return [lindex $found end]
+}
+
+# Runs the settle bench and returns the slew rate and time constant of its
+# amplify phase
+proc ::adcmeas::runs::settleShape {} {
+    variable runDir
+    runDeck settle
+    if {[catch {
+        set folder [file join $runDir settle]
+        set t0 [string trim [::adcmeas::script::slurp [file join $folder settle.t0]]]
+        set data [::adcmeas::raw::read [file join $folder settle.raw]]
+        set times [::adcmeas::raw::vector $data "Transient Analysis" time]
+        set positive [::adcmeas::raw::vector $data "Transient Analysis" v(outp)]
+        set negative [::adcmeas::raw::vector $data "Transient Analysis" v(outn)]
+        set output [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+        ::adcmeas::settle::fit $times $output $t0
+    } shape]} {
+        ::adcmeas::script::fail "settle: $shape"
+    }
+    return $shape
 }
 
 # Compiles the model bench with PARAMETERS and returns its vvp file
