@@ -37,7 +37,7 @@ model_convert: whole macro, two of four held DC inputs for the model
 * and near both first-stage thresholds, where d1 changes. The stage gain of
 * about 2.0008 moves the edges near the ends by about a fifth of an LSB, down
 * at the top and up at the bottom, so each end input sits on the side that
-* this leaves clear (design notes, 6.16). A run converts the pair that pair
+* this leaves clear (design notes, 6.17). A run converts the pair that pair
 * selects, 0 for the first two and 1 for the last two, so that the model
 * bench can run both pairs at once.
 .param pair = 0

@@ -512,3 +512,37 @@ named.
    whole ``.ci/run`` took 33.9 minutes and 254 CPU-minutes, as each convert
    run took 774 to 1,048 s of CPU against 713 to 897 s in the run of
    commit 22029e2 on the same host.
+
+6.16 Input decisions at the residue thresholds
+   With the model bench's inputs moved to a fifth of an LSB from code
+   edges, the model's first residue at -0.1943 V read +411.5 mV against
+   -388.6 mV on the transistors at tt. The model took its first digit from
+   the thresholds bisected at the amplifier's output common mode (+/-191.54
+   mV at 1.0199 V), but the first decision compares the input pins, which
+   sit at 0.9 V, where the same comparators switch at +/-201.79 mV. The
+   code was the same, because the redundancy takes the other digit. The
+   model now has thresholds of its own for the input pins, bisected at
+   0.9 V by the model bench: +/-201.79, +/-200.42 and +/-200.21 mV at tt,
+   ss_cold and ff_hot. The two inputs near the first-stage thresholds lie
+   4.5 mV or more from them at every corner.
+
+6.17 A stage gain that the loop gain leaves out
+   With the same inputs the model read 1018 where the transistors read
+   1019, at 0.2 LSB under the edge of code 1019 at tt. The model's stage
+   gain came from the amplifier's loop gain alone (1.999986), which leaves
+   out the capacitor sets and their switches. A least-squares fit to the
+   ten residues of one conversion of the whole macro gives 2.00084 at tt,
+   2.00121 at ss_cold and 2.00065 at ff_hot, with offsets under 0.07 mV.
+   A gain of 2.0008 moves the code edges near the ends of the range by
+   about a fifth of an LSB, up at the bottom and down at the top, and those
+   near +/-Vref/4 by 0.06 LSB, so the top input sat on its edge. There the
+   transistors' own code depends on the solver: the residue deck at that
+   input, run by hand on the netlists of a model bench run at tt, read
+   1018 at reltol 1e-3 with the default solver and 1019 at reltol 1e-5,
+   and the model bench, with KLU and bypass, read 1019. The
+   model bench now fits the stage gain and offset to a residue run of the
+   whole macro (the centre of code 40, started beside the two transistor
+   runs), and each end input lies on the side of its edge that the gain
+   leaves clear: 0.2 LSB under the edge of code 6 and 0.2 LSB over that
+   of code 1019. The residue deck now solves with KLU and bypass, as the
+   convert deck does, so its residues are those that the codes come from.
