@@ -128,7 +128,6 @@ set parameters [dict create \
     SEED           $seed]
 
 # The transistor run is noiseless, so the model that it is held against is
-# The transistor run is noiseless, so the model that it is held against is
 # built without noise too; the sine and the ramp keep the noise.
 set noisy [buildModel model $parameters]
 set quiet [buildModel model_quiet [dict replace $parameters NOISE_RMS 0.0]]
