@@ -5,13 +5,16 @@
 `timescale 1ns/1ps
 
 module cyclic_adc_model #(
-    parameter real    STAGE_GAIN     = 2.0,      // residue gain, from the loop gain
-    parameter real    SLEW_RATE      = 6.25e6,   // V/s, differential output
-    parameter real    TAU            = 42.8e-9,  // s, linear settling
-    parameter real    THRESHOLD_HIGH = 0.2,      // V, differential
-    parameter real    THRESHOLD_LOW  = -0.2,     // V, differential
-    parameter real    NOISE_RMS      = 0.0,      // V, input-referred, each sample
-    parameter real    AMPLIFY_DELAY  = 20e-9,    // s, CLK fall to phase A
+    parameter real    STAGE_GAIN     = 2.0,            // residue gain
+    parameter real    SLEW_RATE      = 6.25e6,         // V/s, differential output
+    parameter real    TAU            = 42.8e-9,        // s, linear settling
+    parameter real    THRESHOLD_HIGH = 0.2,            // V, differential, on residues
+    parameter real    THRESHOLD_LOW  = -0.2,           // V, differential, on residues
+    parameter real    INPUT_HIGH     = THRESHOLD_HIGH, // V, on the input pins
+    parameter real    INPUT_LOW      = THRESHOLD_LOW,  // V, on the input pins
+    parameter real    OFFSET         = 0.0,            // V, amplifier's, referred to the held value
+    parameter real    NOISE_RMS      = 0.0,            // V, input-referred, each sample
+    parameter real    AMPLIFY_DELAY  = 20e-9,          // s, CLK fall to phase A
     parameter integer SEED           = 1
 ) (
     input  real        vinp,
@@ -87,8 +90,11 @@ module cyclic_adc_model #(
     end
 
     // Residue at the end of phase A, amplified from reset:
-    // V' = G (V - d Vref/2), reached by slewing at SLEW_RATE until the
-    // remaining step is SLEW_RATE*TAU, then exponentially with TAU.
+    // V' = G (V - d Vref/2 + OFFSET), reached by slewing at SLEW_RATE until
+    // the remaining step is SLEW_RATE*TAU, then exponentially with TAU. The
+    // amplifier's inputs are reset to VCMI, so its offset is not stored and
+    // enters every amplify phase, which puts about twice OFFSET at the
+    // converter's input.
     function automatic real settled(input real final_value, input real duration);
         real size, knee, slewing;
         size = (final_value < 0.0) ? -final_value : final_value;
@@ -121,9 +127,9 @@ module cyclic_adc_model #(
         amplify_start = $realtime * 1e-9 + AMPLIFY_DELAY - 1e-9;
         reference     = vrefp - vrefn;
         if (amplify_a)
-            target = STAGE_GAIN * (held_a - digit(dac_pos_a, dac_neg_a) * reference / 2.0);
+            target = STAGE_GAIN * (held_a - digit(dac_pos_a, dac_neg_a) * reference / 2.0 + OFFSET);
         else if (amplify_b)
-            target = STAGE_GAIN * (held_b - digit(dac_pos_b, dac_neg_b) * reference / 2.0);
+            target = STAGE_GAIN * (held_b - digit(dac_pos_b, dac_neg_b) * reference / 2.0 + OFFSET);
         else
             target = 0.0;
     end
@@ -134,8 +140,8 @@ module cyclic_adc_model #(
         residue    = (amplify_a || amplify_b) ? settled(target, $realtime * 1e-9 - amplify_start) : 0.0;
 
         if (select_input) begin
-            dec_high <= input_diff > THRESHOLD_HIGH;
-            dec_low  <= input_diff > THRESHOLD_LOW;
+            dec_high <= input_diff > INPUT_HIGH;
+            dec_low  <= input_diff > INPUT_LOW;
         end else begin
             dec_high <= residue > THRESHOLD_HIGH;
             dec_low  <= residue > THRESHOLD_LOW;
