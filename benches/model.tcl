@@ -88,8 +88,8 @@ set noise [expr {sqrt(($outputNoise / $stageGain) ** 2 + 2.0 * $boltzmann * $kel
 # one conversion: the input sample and ten residues, each residue's noise
 # referred to the input by the stage gains ahead of it
 set powerSum 0.0
-for {set stage 0} {$stage < 11} {incr stage} {
-    set powerSum [expr {$powerSum + ($noise / $stageGain ** $stage) ** 2}]
+for {set sample 0} {$sample < 11} {incr sample} {
+    set powerSum [expr {$powerSum + ($noise / $stageGain ** $sample) ** 2}]
 }
 set conversionNoise [expr {sqrt($powerSum)}]
 
