@@ -10,6 +10,8 @@
 * a stage of two devices on each of the 14 lines to every step of a run.
 * Digital nodes carry the prefix dig_ because SPICE names ignore case.
 
+.include logic_supply.sp
+
 .subckt sequencer_cosim SCLK PD DH DL
 + RUN TRKA SMPA AMPA DPA DZA DMA SMPB AMPB DPB DZB DMB SELX SELXB
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID RAWH RAWL RAWV VDD VSS
@@ -19,7 +21,10 @@
 .model seq_out   dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 .model seq_not   d_inverter rise_delay=1p fall_delay=1p
 
-ain  [DL DH PD SCLK] [dig_dl dig_dh dig_pd dig_sclk] seq_in
+* the reset hold of the kit-cell sequencer, with the same switched rail
+xsupply PD VDDL HOLD HOLDB VDD VSS logic_supply
+
+ain  [DL DH HOLD SCLK] [dig_dl dig_dh dig_pd dig_sclk] seq_in
 aseq [dig_dl dig_dh dig_pd dig_sclk]
 +    [dig_rawv dig_rawl dig_rawh dig_valid dig_d9 dig_d8 dig_d7 dig_d6 dig_d5 dig_d4 dig_d3 dig_d2 dig_d1 dig_d0
 +     dig_selxb dig_selx dig_dmb dig_dzb dig_dpb dig_ampb dig_smpb dig_dma dig_dza dig_dpa dig_ampa dig_smpa dig_trka dig_run] seq_logic
