@@ -150,13 +150,23 @@ build/rtl/sequencer_gates.spice: $(SYNTH_NETLIST) scripts/verilog_spice.tcl scri
 	tclsh scripts/verilog_spice.tcl $< $(KIT_CELLS) '$(SEQUENCER_PORTS)' $@
 	tclsh scripts/registered_outputs.tcl $@ $(KIT_CELLS) '$(CONTROL_PORTS)' || { rm -f $@; false; }
 
-# Liberty power of the same cells at the fast corners, beside the pd bench
+# Liberty power of the same cells at the fast corners, scaled to 125 C for
+# all cells and for the always-on ones, beside the header's off current
+# from SPICE at ff_hot
+LEAKAGE_WORK := build/leakage
+
 .PHONY: leakage
-leakage: $(SYNTH_NETLIST)
+leakage: $(SYNTH_NETLIST) kit
+	@mkdir -p $(LEAKAGE_WORK)
 	@for corner in ff_100C_1v95 ff_n40C_1v95; do \
 	    LEAKAGE_LIB=$(KIT_LIB)/sky130_fd_sc_hd__$$corner.lib LEAKAGE_NETLIST=$(SYNTH_NETLIST) \
-	        sta -no_init -exit scripts/leakage.tcl || exit 1; \
+	        sta -no_init -exit scripts/leakage.tcl > $(LEAKAGE_WORK)/$$corner.log || exit 1; \
+	    grep -v '^leakage:' $(LEAKAGE_WORK)/$$corner.log; \
 	done
+	set -o pipefail; signoff sim signoff/cyclic_adc.toml header_off --corner ff_hot \
+	    --out $(LEAKAGE_WORK)/spice 2>&1 | tee $(LEAKAGE_WORK)/header_off.log
+	tclsh scripts/leakage_fit.tcl $(LEAKAGE_WORK)/ff_n40C_1v95.log $(LEAKAGE_WORK)/ff_100C_1v95.log \
+	    $(LEAKAGE_WORK)/header_off.log
 
 
 # ------------------------------------------------------------------------------
