@@ -512,3 +512,38 @@ named.
    whole ``.ci/run`` took 33.9 minutes and 254 CPU-minutes, as each convert
    run took 774 to 1,048 s of CPU against 713 to 897 s in the run of
    commit 22029e2 on the same host.
+
+6.16 Rail droop behind the first header
+   The first header on the sequencer's rail, W = 40 um at L = 0.5 um with
+   no decoupling, let the rail droop by 145 mV at ss_cold within a
+   nanosecond of each SCLK edge in a hand deck of the kit-cell sequencer,
+   while its mean drop over a conversion was 0.06 mV. The flip-flops'
+   clock inverters draw about 0.6 mA for a fraction of a nanosecond at each
+   edge, and the kit cells' SPICE gives the rail no junction capacitance to
+   supply it. With SCLK from a kit gate, W = 200 um drooped 68 mV and
+   W = 400 um 39 mV. The header is now W = 400 um with 6 pF of MIM on the
+   rail, which droops 18.4 mV at rising and 19.1 mV at falling SCLK edges
+   at ss_cold, within the 20 mV between the corner's 1.62 V and the 1.60 V
+   of the flow's slow Liberty, and releases the reset 6.4 ns after PD
+   falls (``signoff sim signoff/cyclic_adc.toml header --corner
+   ss_cold``). At ff_hot the rail droops 39.9 mV, which only slows the
+   launching gates and so adds to the hold margin.
+
+6.17 A kit cell missing from the model bench's netlist
+   The first supply block drove its hold lines from a nor2_2. A command
+   bench's netlist carries only the kit cells of the blocks that it lists,
+   and none of the model bench's blocks uses nor2_2, so its transistor
+   conversion, which holds the co-simulated sequencer behind the same
+   block, would have stopped on an unknown subcircuit. The block now uses
+   nor2_1, buf_4 and inv_2, which the phase generator uses too.
+
+6.18 Comparators balanced after gmin stepping
+   With the sequencer behind the header, the pd bench read 18.6 uA at
+   ff_hot and 1.8 uA at tt. Kit cells on an empty rail leave the
+   operating point without a direct solution, even alone with every node
+   at 0 V, so ngspice falls back to gmin stepping, which drops the
+   comparators' nodeset (note 2.7). Both latches then started balanced at
+   0.84 V and drew 111 uA until the first CLK rise at 3.8 us. The deck that
+   holds the macro with the kit-cell sequencer now holds DH and DL at 0 V
+   through the operating point only, with ``.ic``, and the pd bench reads
+   0.0020, 0.0016 and 0.108 uA at tt, ss_cold and ff_hot.
