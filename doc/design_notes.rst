@@ -513,7 +513,7 @@ named.
    run took 774 to 1,048 s of CPU against 713 to 897 s in the run of
    commit 22029e2 on the same host.
 
-6.16 Rail droop behind the first header
+6.18 Rail droop behind the first header
    The first header on the sequencer's rail, W = 40 um at L = 0.5 um with
    no decoupling, let the rail droop by 145 mV at ss_cold within a
    nanosecond of each SCLK edge in a hand deck of the kit-cell sequencer,
@@ -529,7 +529,7 @@ named.
    ss_cold``). At ff_hot the rail droops 39.9 mV, which only slows the
    launching gates and so adds to the hold margin.
 
-6.17 A kit cell missing from the model bench's netlist
+6.19 A kit cell missing from the model bench's netlist
    The first supply block drove its hold lines from a nor2_2. A command
    bench's netlist carries only the kit cells of the blocks that it lists,
    and none of the model bench's blocks uses nor2_2, so its transistor
@@ -537,7 +537,7 @@ named.
    block, would have stopped on an unknown subcircuit. The block now uses
    nor2_1, buf_4 and inv_2, which the phase generator uses too.
 
-6.18 Comparators balanced after gmin stepping
+6.20 Comparators balanced after gmin stepping
    With the sequencer behind the header, the pd bench read 18.6 uA at
    ff_hot and 1.8 uA at tt. Kit cells on an empty rail leave the
    operating point without a direct solution, even alone with every node
