@@ -37,7 +37,7 @@ vpd   pd   0 {vdd}
 
 * the header with its bleeder alone, and the whole supply block
 xheader pd vddlh vddh 0 logic_header
-xsupply pd vddls hold holdb vdds 0 logic_supply
+xsupply pd vddls hold holdn vdds 0 logic_supply
 
 * ------------------------------------------------------------------------------
 * Probe

@@ -28,7 +28,7 @@ xbleed  VDDL PDH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1
 * Supply block
 * ------------------------------------------------------------------------------
 
-.subckt logic_supply PD VDDL HOLD HOLDB VDD VSS
+.subckt logic_supply PD VDDL HOLD HOLDN VDD VSS
 
 * one buffer turns the header off and the bleeder on, 1.7 pF of header gate
 xgate   PD VSS VSS VDD VDD PDH sky130_fd_sc_hd__buf_4
@@ -53,7 +53,6 @@ xsensen LOW VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 * cells are among those of clockgen, because a command bench's netlist
 * carries only the kit cells of its listed blocks.
 xholdn  PD LOW VSS VSS VDD VDD HOLDN sky130_fd_sc_hd__nor2_1
-xholdb  HOLDN VSS VSS VDD VDD HOLDB sky130_fd_sc_hd__buf_4
 xhold   HOLDN VSS VSS VDD VDD HOLD sky130_fd_sc_hd__inv_2
 
 .ends logic_supply

@@ -15,7 +15,10 @@
 + RUN TRKA SMPA AMPA DPA DZA DMA SMPB AMPB DPB DZB DMB SELX SELXB
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 VALID RAWH RAWL RAWV VDD VSS
 
-xsupply PD VDDL HOLD HOLDB VDD VSS logic_supply
+xsupply PD VDDL HOLD HOLDN VDD VSS logic_supply
+
+* enable of the held gates, buffered for its 27 loads
+xholdb  HOLDN VSS VSS VDD VDD HOLDB sky130_fd_sc_hd__buf_4
 
 xgates SCLK HOLD DH DL
 +      run_i trka_i smpa_i ampa_i dpa_i dza_i dma_i smpb_i ampb_i dpb_i dzb_i dmb_i selx_i selxb_i

@@ -22,7 +22,7 @@
 .model seq_not   d_inverter rise_delay=1p fall_delay=1p
 
 * the reset hold of the kit-cell sequencer, with the same switched rail
-xsupply PD VDDL HOLD HOLDB VDD VSS logic_supply
+xsupply PD VDDL HOLD HOLDN VDD VSS logic_supply
 
 ain  [DL DH HOLD SCLK] [dig_dl dig_dh dig_pd dig_sclk] seq_in
 aseq [dig_dl dig_dh dig_pd dig_sclk]
