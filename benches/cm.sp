@@ -16,6 +16,11 @@ cm: output common mode and the CMFB's nodes after a PD release
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 .option klu bypass=1
 
+* Gear integration, because under trapezoidal integration a decided
+* comparator latch was seen to change state within one long step, with its
+* inputs still (design notes, 3.7).
+.option method=gear
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------

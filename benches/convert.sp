@@ -23,6 +23,11 @@ convert: whole macro, eight held DC inputs
 * notes, 6.11).
 .option klu bypass=1
 
+* Gear integration, because under trapezoidal integration a decided
+* comparator latch was seen to change state within one long step, with its
+* inputs still (design notes, 3.7); read_flips.sp counts such changes.
+.option method=gear
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -134,6 +139,15 @@ let conversions = 8
 
 * output common mode in each amplify phase
 .include read_cm.sp
+
+* comparator decisions held from strobe to strobe
+let flips = 0
+.include read_flips.sp
+echo "latch_flips = $&flips"
+if flips gt 0
+  echo "error: $&flips comparator decisions changed between strobes"
+  quit 1
+end
 
 rusage time
 .endc

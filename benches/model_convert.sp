@@ -21,6 +21,11 @@ model_convert: whole macro, two of four held DC inputs for the model
 * notes, 6.11).
 .option klu bypass=1
 
+* Gear integration, because under trapezoidal integration a decided
+* comparator latch was seen to change state within one long step, with its
+* inputs still (design notes, 3.7); read_flips.sp counts such changes.
+.option method=gear
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -78,7 +83,7 @@ rinn  inns vinn 1k
 * ------------------------------------------------------------------------------
 
 .save v(vdd) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
-.save v(xcore.outp) v(xcore.outn) v(xcore.strb) v(vcm) v(run)
+.save v(xcore.outp) v(xcore.outn) v(xcore.strb) v(vcm) v(run) v(dh) v(dl)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -110,6 +115,15 @@ let conversions = 2
 * output common mode in each amplify phase
 let until = first + 2*spacing
 .include read_cm.sp
+
+* comparator decisions held from strobe to strobe
+let flips = 0
+.include read_flips.sp
+echo "latch_flips = $&flips"
+if flips gt 0
+  echo "error: $&flips comparator decisions changed between strobes"
+  quit 1
+end
 
 rusage time
 .endc

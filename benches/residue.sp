@@ -18,6 +18,11 @@ residue: whole macro converting one held input, with its residues
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 .option klu bypass=1
 
+* Gear integration, because under trapezoidal integration a decided
+* comparator latch was seen to change state within one long step, with its
+* inputs still (design notes, 3.7); read_flips.sp counts such changes.
+.option method=gear
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -114,6 +119,15 @@ print code code_error_lsb
 * output common mode in each amplify phase
 let until = first + spacing
 .include read_cm.sp
+
+* comparator decisions held from strobe to strobe
+let flips = 0
+.include read_flips.sp
+echo "latch_flips = $&flips"
+if flips gt 0
+  echo "error: $&flips comparator decisions changed between strobes"
+  quit 1
+end
 .endc
 
 .end

@@ -23,6 +23,11 @@ wake: first conversion after a PD release against a settled one
 * notes, 6.11).
 .option klu bypass=1
 
+* Gear integration, because under trapezoidal integration a decided
+* comparator latch was seen to change state within one long step, with its
+* inputs still (design notes, 3.7); read_flips.sp counts such changes.
+.option method=gear
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -51,7 +56,10 @@ wake: first conversion after a PD release against a settled one
 
 .csparam release_a = {release_a}
 .csparam release_b = {release_b}
+.csparam assert    = {assert}
 .csparam stop      = {stop}
+.csparam tclk      = {tclk}
+.csparam period    = {period}
 
 * ------------------------------------------------------------------------------
 * Force
@@ -72,6 +80,7 @@ rinn  inns vinn 1k
 
 .save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(trka) v(valid)
 .save v(xcore.ibota) v(xcore.outp) v(xcore.outn)
+.save v(vdd) v(xcore.strb) v(dh) v(dl)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -123,6 +132,21 @@ if abs(code_b - code_ref) gt error_lsb
   let error_lsb = abs(code_b - code_ref)
 end
 echo "error_lsb = $&error_lsb"
+
+* comparator decisions held from strobe to strobe, from 1 us after each
+* release until PD is asserted or the run ends
+let flips = 0
+let first = release_a + 1e-6
+let until = assert
+.include read_flips.sp
+let first = release_b + 1e-6
+let until = stop
+.include read_flips.sp
+echo "latch_flips = $&flips"
+if flips gt 0
+  echo "error: $&flips comparator decisions changed between strobes"
+  quit 1
+end
 
 * waveforms for the datasheet
 write wake.raw v(trka) v(valid) v(xcore.ibota) v(xcore.outp) v(xcore.outn)

@@ -202,6 +202,28 @@ named.
    scalar, which takes no index. The residue bench reads its one code with
    its own loop, and the fragment serves the decks that read several.
 
+3.7 A decided latch flipped within one long step
+   On the amplifier of note 1.8 the convert runs took 250 to 300 s of CPU
+   instead of 600 to 1,000 s, and two runs then read a wrong code: the
+   model bench's fourth input at ff_hot read 959 for 1019 (``signoff sim
+   signoff/cyclic_adc.toml model --corner ff_hot`` on commit b610c6f), and
+   sample 2 of the convert bench at tt read 959 for 978 in a clean-clone
+   ``.ci/run`` of commit 0c96a9b, a linearity of 15.8 LSB. In the first,
+   the high comparator had decided a residue of +0.77 V correctly, and
+   47 ns later, with its strobe still high and its inputs unchanged, its
+   latch changed state within one step of 1.15 ns, while the phase
+   generator's slowest RC edge crossed its inverter; every later residue
+   then ran into the rails. The same deck read 1019 when run without the
+   sign-off's .spiceinit (which sets ngbehavior=hsa and numdgt=10), with a
+   charge tolerance of 1e-16 (163 s of analysis against 71 s) and with
+   Gear integration (98 s). The sample read 979 with Gear (349 s against
+   263 s). The latch nodes carry the capacitors of note 3.4, so the flip
+   is numerical, as there. The convert, wake, model_convert, residue and
+   cm decks now run with Gear integration, and the first four count every
+   decision that changes between 15 ns after its strobe and the next CLK
+   rise (benches/read_flips.sp) and fail the run on any; the fragment
+   found the flip of the sample at 310.5 us.
+
 4 Verification
 ==============
 
