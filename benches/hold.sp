@@ -19,7 +19,10 @@ hold: kit flip-flops of the sequencer held between their clock edges
 * Options
 * ------------------------------------------------------------------------------
 
-* the tolerances of the power-up deck
+* The tolerances of the power-up deck. The charge tolerance is set in the
+* control section from the parameter chgtol: 1e-16, as in every deck that
+* holds kit flip-flops, or 1e-14, ngspice's default, under which the held
+* flip-flops flip at the phase generator's edges (design notes, 6.16).
 .option reltol=1e-3 abstol=1e-12 vntol=1e-6
 .option trtol=1 klu
 
@@ -47,8 +50,8 @@ hold: kit flip-flops of the sequencer held between their clock edges
 .csparam conversions = {conversions}
 .csparam half        = {vdd/2}
 
-* charge tolerance and step limit, set by the run
-.param chgtol = 1e-14
+* charge tolerance and step limit, which a run can set (--at chgtol=1e-14)
+.param chgtol = 1e-16
 .param tmax   = 1u
 .csparam chgtol = {chgtol}
 .csparam tmax   = {tmax}

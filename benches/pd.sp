@@ -13,9 +13,9 @@ pd: whole macro held in power-down with the clock running
 * Options
 * ------------------------------------------------------------------------------
 
-* The default charge tolerance holds, because every comparator latch node
-* carries 20 fF (design notes, 3.4).
-.option reltol=1e-3 abstol=1e-13 vntol=1e-6
+* The charge tolerance of every deck that holds kit flip-flops, which keeps
+* a held one from flipping within one time step (design notes, 6.16)
+.option reltol=1e-3 abstol=1e-13 vntol=1e-6 chgtol=1e-16
 
 * ------------------------------------------------------------------------------
 * Parameters

@@ -14,16 +14,17 @@ power_up: first conversion after a supply ramp with PD held high
 * Options
 * ------------------------------------------------------------------------------
 
-* The default charge tolerance holds, because every comparator latch node
-* carries 20 fF (design notes, 3.4).
-.option reltol=1e-3 abstol=1e-12 vntol=1e-6
+* The kit's standard cells carry no junction areas, so a held flip-flop that
+* flips within one step moves less charge than the default charge tolerance
+* of 10 fC, and the truncation check passes the step. At 1e-16 it rejects
+* it (design notes, 6.16). The comparator latches need no more than the
+* default, because every latch node carries 20 fF (design notes, 3.4).
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16
 
 * With no XSPICE device in the deck ngspice keeps its truncation tolerance
 * of 7, and the kit flip-flops then load wrong values now and then; the
-* decks with the sequencer in d_cosim run at 1 (design notes, 6.12). Even
-* at 1 a held flip-flop can still change state within one step between
-* clock edges, with trapezoidal or Gear integration (design notes, 6.14).
-* KLU solves the same equations faster.
+* decks with the sequencer in d_cosim run at 1 (design notes, 6.12). KLU
+* solves the same equations faster.
 .option trtol=1 klu
 
 * ------------------------------------------------------------------------------
