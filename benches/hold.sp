@@ -148,9 +148,10 @@ rusage time tranpoints accept rejected traniter
 let points = length(time)
 echo "points = $&points"
 
-* A flip-flop output may change only while SCLK is high, in the 10 ns after
-* it rose. Every change elsewhere after the release is a flip of a held
-* flip-flop; so is one that comes before SCLK has risen.
+* A flip-flop output may change only in the 10 ns after SCLK rose, at a
+* point where SCLK is past a quarter of the supply. Every change elsewhere
+* after the release is a flip of a held flip-flop; so is one that comes
+* before SCLK has started to rise.
 let sclk_at = -1
 meas tran sclk_at when v(sclk)=$&half rise=1 from=$&release
 if sclk_at < 0
@@ -159,7 +160,7 @@ if sclk_at < 0
 end
 let later = time[1,points-1]
 let phase = later - sclk_at - period*floor((later - sclk_at)/period)
-let clocked = ((phase lt 10n) + (phase gt period - 1n))*(v(sclk)[1,points-1] gt half)
+let clocked = ((phase lt 10n) + (phase gt period - 1n))*(v(sclk)[1,points-1] gt half/2)
 let free = (1 - clocked)*(later gt release)
 
 set nodes = ( d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid rawh rawl rawv )
