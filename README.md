@@ -28,92 +28,90 @@ SystemVerilog.
 Every figure comes from transistor-level runs unless it is marked as the
 model's. Where the whole macro runs, the sequencer RTL runs in d_cosim,
 except in the power-down bench, which holds the sequencer as the stock
-flow's synthesised kit cells. The amplifier (amp = ota + cmfb) is drawn
-(section 1.4), and wherever the sign-off simulates it, in the settle, gain,
-loop and model benches and in the whole macro, it is the netlist extracted
-from that layout with its capacitances; the other blocks are schematic
-netlists. A figure marked "extracted" comes from `signoff sim
-signoff/cyclic_adc.toml BENCH --corner C`, one marked "schematic" from the
-same command with `--schematic`. The rows of the whole macro come from the
-sign-off run `signoff run signoff/cyclic_adc.toml` that `.ci/run` made in a
-clean clone of commit 52ea45c, whose mismatch rows draw four fixed-seed
-samples at each corner. Every figure of that run other than the model
-bench's output common mode, thresholds and SNDR at ss_cold is the same as
-in the sign-off run of commit aa4306b, before the model bench's transistor
-conversion was split in two (section 1.10). The datasheet, doc/datasheet.rst, gathers these
-figures by corner with the main curves.
+flow's synthesised kit cells behind their supply header. The amplifier
+(amp = ota + cmfb) is drawn (section 1.4), and wherever the sign-off
+simulates it, in the settle, gain, loop and model benches and in the whole
+macro, it is the netlist extracted from that layout with its capacitances;
+the other blocks are schematic netlists. Unless a figure names another run,
+it comes from the sign-off run that `.ci/run` made in a clean clone of
+commit e6a70af: `signoff run signoff/cyclic_adc.toml`, whose mismatch rows
+draw four fixed-seed samples at each corner, and `signoff run
+signoff/amp.toml` for the drawn amplifier. The run folders of the first
+feed the datasheet's curves. The datasheet, doc/datasheet.rst, gathers
+these figures by corner with the main curves.
 
-### 1.1 Amplifier, schematic and extracted
+### 1.1 Amplifier, extracted
 
-| Row | Limit | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted | ff_hot schematic | ff_hot extracted | Bench |
-|---|---|---|---|---|---|---|---|---|
-| Settling to 0.8 mV after a 0.8 V step | at most 1.2 us | 0.298 us | 0.318 us | 0.408 us | 0.424 us | 0.225 us | 0.247 us | settle |
-| Open-loop DC gain | at least 70 dB | 108.9 dB | 108.9 dB | 111.3 dB | 111.3 dB | 98.7 dB | 98.7 dB | gain |
-| Phase margin, differential loop | at least 60 deg | 89.0 deg | 88.4 deg | 88.6 deg | 88.0 deg | 88.4 deg | 87.8 deg | loop |
-| Phase margin, common-mode loop | at least 60 deg | 71.3 deg | 73.8 deg | 71.8 deg | 73.6 deg | 70.6 deg | 73.4 deg | loop |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Settling to 0.8 mV after a 0.8 V step | at most 1.2 us | 0.458 us | 0.634 us | 0.341 us | settle |
+| Open-loop DC gain | at least 70 dB | 113.1 dB | 114.8 dB | 98.4 dB | gain |
+| Phase margin, differential loop | at least 60 deg | 78.9 deg | 79.6 deg | 77.3 deg | loop |
+| Phase margin, common-mode loop | at least 60 deg | 77.7 deg | 77.4 deg | 77.7 deg | loop |
 
-The extracted settling times are also the settling row of the drawn
-amplifier's own sign-off, `signoff run signoff/amp.toml`, which reads 0.318,
-0.424 and 0.247 us with slew rates of 6.25, 3.76 and 10.64 V/us and settling
-time constants of 42.8, 57.8 and 34.2 ns at tt, ss_cold and ff_hot. The
-schematic slews at 7.66, 4.60 and 12.35 V/us. The row stability_schematic
-keeps the schematic with its wire-load estimates (bench loop_schematic):
-88.9, 88.5 and 88.3 degrees at tt, ss_cold and ff_hot.
+The settling times are also the settling row of the drawn amplifier's own
+sign-off, `signoff run signoff/amp.toml`, which reads the same 0.458, 0.634
+and 0.341 us, with slew rates of 5.63, 2.66 and 8.83 V/us and settling time
+constants of 56.7, 74.7 and 44.1 ns at tt, ss_cold and ff_hot (settle
+bench, extracted). The row stability_schematic keeps the schematic with its
+wire-load estimates (bench loop_schematic): 79.4, 80.0 and 77.9 degrees at
+tt, ss_cold and ff_hot.
 
 ### 1.2 Whole macro
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Bias start-up | at most 20 us | 0.40 us | 0.69 us | 0.27 us | startup |
-| Linearity, worst of 4 mismatch samples after an endpoint fit | at most 3 LSB | 1.00 LSB | 0.83 LSB | 0.83 LSB | convert |
+| Linearity, worst of 4 mismatch samples after an endpoint fit | at most 3 LSB | 0.83 LSB | 1.00 LSB | 0.83 LSB | convert |
 | Conversion, nominal devices | at most 3 LSB | 0.00 LSB | | | convert |
-| Supply power while converting | at most 200 uW | 133.6 uW | | | convert |
-| Power-down current, logic as kit cells | at most 5 uA | 0.0045 uA | 0.0035 uA | 0.366 uA | pd |
+| Supply power while converting | at most 200 uW | 133.8 uW | | | convert |
+| Power-down current, logic as kit cells behind their header | at most 5 uA | 0.0030 uA | 0.0016 uA | 0.115 uA | pd |
 | Wake-up error of the first conversion | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | wake |
-| Phase margin, differential loop, schematic with wire-load estimates | at least 60 deg | 88.9 deg | 88.5 deg | 88.3 deg | loop_schematic |
+| Phase margin, differential loop, schematic with wire-load estimates | at least 60 deg | 79.4 deg | 80.0 deg | 77.9 deg | loop_schematic |
 | Model codes against transistor codes, four held inputs | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | model |
-| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 59.72 dB | 60.28 dB | 59.16 dB | model |
-| DNL of the model, code density (stretch) | at most 0.5 LSB | 0.209 LSB | 0.209 LSB | 0.209 LSB | model |
+| SNDR of the model, 994.9 Hz sine (stretch) | at least 58 dB | 61.10 dB | 61.28 dB | 60.80 dB | model |
+| DNL of the model, code density (stretch) | at most 0.5 LSB | 0.145 LSB | 0.155 LSB | 0.171 LSB | model |
 
 With nominal devices the eight held inputs convert exactly to the codes at
-whose centres they sit (40, 170, 300, 430, 560, 690, 820 and 980), at tt in
-the sign-off run and at ss_cold and ff_hot in `signoff sim
-signoff/cyclic_adc.toml convert --corner C --samples 0`. The linearity row
-is the worst of the four mismatch samples after an endpoint fit; an ideal converter reads -0.5 LSB of offset in that
-fit, because it compares code centres with the line through code edges. The
-power-down figure holds the analog blocks, the phase generator and the kit
-buffers of the sequencer outputs, and the sequencer as the stock flow's
-synthesised kit cells. The kit's SPICE models leak far less than its
-Liberty, which puts the leakage of the same 225 cells at 3.1 uW, 1.6 uA at
-1.95 V, at ff_100C_1v95 (`make leakage` on commit aa4306b, from the kit's
-Liberty files for the synthesised netlist). The first conversion starts 16.78
-to 20.00 us after PD falls (bench wake). The specification sets the power row at the
-typical corner only; at ff_hot the macro draws 226.6 uW with nominal
-devices and 215 to 243 uW in the four samples, and 81.8 uW at ss_cold
-(nominal devices from `signoff sim signoff/cyclic_adc.toml convert --corner C
---samples 0` on commit 7025f83, samples from the sign-off run).
+whose centres they sit (40, 170, 300, 430, 560, 690, 820 and 980); the
+sign-off runs nominal devices at tt only. The linearity row is the worst of
+the four mismatch samples after an endpoint fit; an ideal converter reads
+-0.5 LSB of offset in that fit, because it compares code centres with the
+line through code edges. The power-down figure holds the analog blocks, the
+phase generator and the sequencer as the stock flow's synthesised kit
+cells, which run from a rail behind a pfet_01v8_hvt header that PD switches
+off, with every output held at its reset level by an always-on kit gate.
+The Liberty of ff_100C_1v95 puts the leakage of the sequencer's 243 kit
+cells at 3.18 uW, of which the 32 always-on cells, which the header does
+not cut off, draw 0.25 uW, 0.13 uA at 1.95 V (OpenSTA with
+scripts/leakage.tcl, the Liberty step of `make leakage`, on the gate
+netlist that the sign-off run's build synthesised). The first conversion
+starts 16.78 to 20.00 us after PD falls (bench wake). The specification
+sets the power row at the typical corner only; the four mismatch samples
+draw 125.2 to 145.8 uW at tt, 76.4 to 93.2 uW at ss_cold and 215.9 to
+241.3 uW at ff_hot.
 
 ### 1.3 Output common mode and the comparators
 
 The convert bench prints the amplifier's output common mode, less VCM, 2 ns
 before each rising CLK edge while a conversion runs, which is where the
-comparators strobe. The samples and the nominal figures at tt come from the
-sign-off run; the nominal figures at ss_cold and ff_hot from `signoff sim
-signoff/cyclic_adc.toml convert --corner C --samples 0` on commit 7025f83,
-because the sign-off runs nominal devices only at tt:
+comparators strobe. The model bench's transistor conversions (section 1.7)
+print the mean of the same reading over their four conversions with nominal
+devices, which gives the nominal figures at ss_cold and ff_hot, where the
+sign-off runs the convert bench with mismatch samples only:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Mean over the eight conversions, nominal devices | +122.4 mV | +101.8 mV | +149.3 mV |
-| Lowest, nominal devices | +52.9 mV | +43.8 mV | +66.2 mV |
-| Highest, nominal devices | +135.5 mV | +112.6 mV | +165.9 mV |
-| Lowest over the four samples | +44.8 mV | +34.9 mV | +58.4 mV |
-| Highest over the four samples | +169.8 mV | +146.6 mV | +199.9 mV |
+| Mean over the eight conversions of bench convert, nominal devices | +2.8 mV | | |
+| Lowest and highest, bench convert, nominal devices | +1.9 and +3.4 mV | | |
+| Mean over the four conversions of bench model, nominal devices | +2.7 mV | +19.3 mV | -13.9 mV |
+| Lowest over the four samples of bench convert | -5.5 mV | +10.0 mV | -22.4 mV |
+| Highest over the four samples of bench convert | +29.6 mV | +46.7 mV | +14.2 mV |
 
-The common mode is not held within 50 mV of VCM, so the comparator bench
-bisects both thresholds at the common modes that the macro really has, from
-0.85 to 1.15 V (`signoff sim signoff/cyclic_adc.toml comparator --corner C`,
-schematic netlists):
+The common mode at the strobe stays within 50 mV of VCM in every one of
+these conversions. The comparator bench bisects both thresholds at common
+modes from 0.85 to 1.15 V (`signoff sim signoff/cyclic_adc.toml comparator
+--corner C`, schematic netlists):
 
 | Common mode | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -125,9 +123,12 @@ schematic netlists):
 | 1.15 V | +/-181.0 mV | +/-172.4 mV | +/-186.4 mV |
 
 The low threshold is the high one with the opposite sign to within 0.03 mV.
-Every threshold stays inside the stage's redundancy, which corrects any
-threshold within +/-200 mV of its ideal 200 mV. The decision 1 mV from the
-threshold takes 4.07, 7.75 and 2.29 ns at tt, ss_cold and ff_hot.
+At the output common mode of its own conversions the model bench bisects
++/-201.49, +/-194.78 and +/-201.45 mV at tt, ss_cold and ff_hot, and at the
+input pins' 0.9 V +/-201.79, +/-200.42 and +/-200.21 mV. Every threshold
+stays inside the stage's redundancy, which corrects any threshold within
++/-200 mV of its ideal 200 mV. The decision 1 mV from the threshold takes
+4.07, 7.75 and 2.29 ns at tt, ss_cold and ff_hot.
 
 ### 1.4 The drawn amplifier
 
@@ -136,7 +137,7 @@ generators (`make layout` writes build/layout/amp.gds): the input pair in a
 common centroid with dummies and a guard ring, the folding sinks, cascodes
 and loads interdigitated in matched pairs, the two halves mirrored about one
 axis and routed alike, the compensation capacitors as two matched MIM
-arrays. The cell takes 20,881 um2. `signoff run signoff/amp.toml` finds no
+arrays. The cell takes 33,284 um2. `signoff run signoff/amp.toml` finds no
 DRC error, an LVS match, and catches the planted layout fault (the
 li-to-M1 contact under each guard ring's tie left out) by LVS; it ends in
 SIGNOFF PASS.
@@ -145,32 +146,28 @@ SIGNOFF PASS.
 
 ### 1.5 Untrimmed offset
 
-The mismatch samples of the convert bench read offsets of -5.5, +1.5, +10.5
-and -7.5 LSB at tt, -5.5, +1.5, +10 and -7.5 LSB at ss_cold and -5.5, +1.5,
-+10.5 and -7.0 LSB at ff_hot, with gain errors of at most 0.11%. The cause is the amplifier's
-input-referred offset. The MDAC resets its top plates to the
-amplifier's input common mode, so the offset is not stored and enters every
-cycle's residue, about twice its value at the converter's input (design
-notes, 4.5). The runs that separated it:
+The mismatch samples of the convert bench read offsets of +0.5, -2.0, +1.5
+and +3.0 LSB at tt, +0.5, -2.5, +1.5 and +2.5 LSB at ss_cold and 0.0, -2.5,
++1.5 and +2.5 LSB at ff_hot in the endpoint fit, where an ideal converter
+reads -0.5 LSB (section 1.2), with gain errors of at most 0.11%. The cause
+is the amplifier's input-referred offset. The MDAC resets its top plates to
+the amplifier's input common mode, so the offset is not stored and enters
+every cycle's residue, about twice its value at the converter's input
+(design notes, 4.5). With nominal devices no systematic part shows: the
+eight held inputs read the ideal converter's -0.50 LSB of offset, and the
+model bench's fit to the ten residues of one whole-macro conversion gives an
+amplifier offset, referred to the held value, of +0.004, +0.003 and -0.015
+mV at tt, ss_cold and ff_hot. The offset is random and of either sign, and
+it is not trimmed.
 
-- `signoff sim signoff/cyclic_adc.toml amp_offset --corner tt --samples 40
-  --schematic`: the amplifier's offset over 40 seeds has a mean of -0.43 mV
-  (standard error 0.49 mV) and a standard deviation of 3.13 mV. Without
-  `--schematic`, on the first drawn layout: -0.35 mV, 0.53 mV and 3.36 mV.
-  Twice 3.36 mV is 6.7 mV at the input, about 4.3 LSB of standard deviation.
-- Bench kit_mismatch: the kit's mismatch draws have zero mean.
-- Bench comparator, nominal devices: both thresholds are symmetric. A
-  comparator's own offset is taken by the stage's redundancy, so it moves
-  no code.
-- Bench zero_step, the MDAC's residue at zero input with nominal devices:
-  -0.094, -0.055 and -0.145 mV at tt, ss_cold and ff_hot on the extracted
-  amplifier, where the first drawn layout, routed unlike its mirror image,
-  left 4.85, 4.23 and 5.59 mV (design notes, 5.6).
-
-The offset is random and of either sign. The nominal residue at zero input
-is under 0.15 mV, a tenth of an LSB, and the 40-seed mean is within one
-standard error of zero, so no systematic part shows in these runs. The
-offset is not trimmed.
+The runs that first separated the offset were made on the amplifier as
+first drawn (design review, section 4, finding 4): `signoff sim
+signoff/cyclic_adc.toml amp_offset --corner tt --samples 40`, with and
+without `--schematic`, gave the amplifier's offset over 40 seeds a mean
+within one standard error of zero; bench kit_mismatch showed that the kit's
+mismatch draws have zero mean; and bench comparator, with nominal devices,
+gave symmetric thresholds. A comparator's own offset is taken by the stage's
+redundancy, so it moves no code.
 
 ### 1.6 Settling analysis
 
@@ -186,78 +183,85 @@ the cut-off step and at the 0.8 V residue. Above the boundary it gives two
 predictions: the article's single exponential (Eq. 51), and slewing down to
 the boundary followed by the small-signal rate beta gm/Cc (design notes,
 6.1). The figures in the following table come from that command on the
-extracted amplifier.
+extracted amplifier of commit e6a70af, one run at each corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cut-off step (differential input) | 222.0 mV | 169.7 mV | 300.0 mV |
-| Feedback factor, tail current, gm of one input device | 0.448, 12.6 uA, 80.4 uS | 0.450, 8.47 uA, 70.6 uS | 0.435, 19.4 uA, 91.6 uS |
-| Cc and load of one side | 1.57 pF, 1.80 pF | 1.76 pF, 2.02 pF | 1.38 pF, 1.63 pF |
-| Half the cut-off step: predicted, simulated, ratio | 249.8 ns, 250.1 ns, 1.00 | 302.6 ns, 291.0 ns, 1.04 | 210.6 ns, 211.4 ns, 1.00 |
-| Twice the cut-off step, slew then small-signal: predicted, ratio | 343.5 ns, 1.05 | 421.4 ns, 1.00 | 285.7 ns, 0.95 |
-| Twice the cut-off step, article's Eq. 51: predicted, ratio | 452.4 ns, 1.38 | 550.8 ns, 1.31 | 380.3 ns, 1.26 |
-| Twice the cut-off step, simulated | 326.8 ns | 420.2 ns | 300.9 ns |
-| 0.8 V residue, slew then small-signal: predicted, ratio | 318.9 ns, 1.00 | 431.2 ns, 1.02 | 242.8 ns, 0.98 |
-| 0.8 V residue, article's Eq. 51: predicted, ratio | 439.1 ns, 1.38 | 555.4 ns, 1.31 | 353.1 ns, 1.43 |
-| 0.8 V residue, simulated | 318.2 ns | 424.0 ns | 247.5 ns |
-| Slew rate at the 0.8 V residue: predicted, simulated | 7.80, 6.25 V/us | 4.69, 3.76 V/us | 13.49, 10.64 V/us |
+| Cut-off step (differential input) | 198.3 mV | 157.5 mV | 265.3 mV |
+| Feedback factor, tail current, gm of one input device | 0.424, 15.1 uA, 107.8 uS | 0.444, 10.4 uA, 93.2 uS | 0.404, 23.0 uA, 122.5 uS |
+| Cc and load of one side | 3.08 pF, 1.85 pF | 3.45 pF, 2.20 pF | 2.73 pF, 1.68 pF |
+| Small-signal time constant Cc/(beta gm): predicted, simulated at half the cut-off step | 67.2 ns, 56.4 ns | 83.3 ns, 72.4 ns | 55.1 ns, 44.6 ns |
+| Half the cut-off step: predicted, simulated, ratio | 381.6 ns, 337.3 ns, 1.13 | 449.7 ns, 411.3 ns, 1.09 | 331.3 ns, 283.9 ns, 1.17 |
+| Twice the cut-off step, slew then small-signal: predicted, ratio | 525.8 ns, 1.09 | 628.8 ns, 1.04 | 450.2 ns, 1.01 |
+| Twice the cut-off step, article's Eq. 51: predicted, ratio | 689.3 ns, 1.43 | 824.3 ns, 1.36 | 597.6 ns, 1.34 |
+| Twice the cut-off step, simulated | 483.6 ns | 605.2 ns | 446.7 ns |
+| 0.8 V residue, slew then small-signal: predicted, ratio | 497.8 ns, 1.09 | 659.8 ns, 1.04 | 387.2 ns, 1.14 |
+| 0.8 V residue, article's Eq. 51: predicted, ratio | 674.4 ns, 1.47 | 838.3 ns, 1.32 | 558.3 ns, 1.64 |
+| 0.8 V residue, simulated | 457.9 ns | 634.3 ns | 340.7 ns |
+| Slew rate at the 0.8 V residue: predicted, simulated | 4.79, 5.63 V/us | 2.92, 2.66 V/us | 8.12, 8.83 V/us |
 
-Below the boundary and with the slew-then-small-signal model above it,
-every prediction lies within 10% of its transient. The article's single
-exponential reads 26 to 43% long, and the predicted slew rate is 10 to 27%
-high. At tt and ff_hot the step of twice the boundary asks for a residue
-beyond the converter's 0.8 V range (0.99 and 1.38 V), which the amplifier
-still reaches. The bench judges no row and does not run in CI.
+Below the boundary the predictions read 9 to 17% long, and with the
+slew-then-small-signal model above it 1 to 14% long; the time constant
+Cc/(beta gm) that both use is 15 to 24% longer than that of the simulated
+tails. The article's single exponential reads 32 to 64% long. The predicted slew rate is 15% and 8%
+low at tt and ff_hot and 10% high at ss_cold. At tt and ff_hot the step of
+twice the boundary asks for a residue beyond the converter's 0.8 V range
+(0.93 and 1.31 V), which the amplifier still reaches. The bench judges no
+row and does not run in CI.
 
 ### 1.7 Real-number model
 
 model/cyclic_adc_model.sv models the macro in SystemVerilog for the chip's
 simulations. It runs the sequencer RTL itself, and models each amplify half
-as V' = G (V - d Vref/2), reached from reset by slewing at SR until the
-remaining step is SR tau and then exponentially with tau, with both
-comparator thresholds and an input-referred noise for each sample. Bench
-model (a command bench) takes every parameter from block runs at the corner
-on the extracted amplifier: G from the differential loop gain at DC (bench
-loop), SR and tau from the settle bench's record, both thresholds from a
-bisection (benches/threshold.sp) at the output common mode of its own
-transistor conversion, and the noise from the amplifier's .noise in phase A
-above 100 kHz over G with kT/C of 0.97 pF on each side. The noise is an
-estimate, because ngspice has no periodic noise analysis and its devices
-are silent in a transient. The bench then converts four held inputs (at the
-centres of codes 75, 390, 645 and 930) on transistors, in two ngspice runs
-of two inputs each that start before the block runs and run beside them,
-and in the model,
-whose noise is turned off for that comparison because the transient is
-noiseless, and runs the model on a 994.9 Hz sine (163 cycles in 4,096
-conversions, coherent, so no window) and on a code-density ramp of 65,536
-conversions. The figures of the sign-off run are given in the following
-table.
+as V' = G (V - d Vref/2 + Vos), reached from reset by slewing at SR until
+the remaining step is SR tau and then exponentially with tau, with both
+comparator thresholds on the residues, both thresholds of the first
+decision on the input pins, and an input-referred noise for each sample.
+Bench model (a command bench) takes every parameter from runs at the corner
+on the extracted amplifier: G and the amplifier offset Vos from a
+least-squares fit to the ten residues of one conversion of the whole macro
+(the centre of code 40, bench residue), SR and tau from the settle bench's
+record, the residue thresholds from a bisection (benches/threshold.sp) at
+the output common mode of its own transistor conversions and the input
+thresholds at the input pins' 0.9 V, and the noise from the amplifier's
+.noise in phase A above 100 kHz over G with kT/C of 0.97 pF on each side.
+The noise is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in a transient; the bench also refers the noise
+of the input sample and the ten residues of one conversion to the input.
+The bench then converts four held inputs on transistors, in two ngspice
+runs of two inputs each that start before the block runs and run beside
+them, and in the model, whose noise is turned off for that comparison
+because the transient is noiseless. The inputs lie a fifth of an LSB from
+code edges, near both ends of the range and both first-stage thresholds
+(design notes, 6.16 and 6.17). The bench runs the model on a 994.9 Hz sine
+(163 cycles in 4,096 conversions, coherent, so no window) and on a
+code-density ramp of 65,536 conversions. The figures of the sign-off run
+are given in the following table.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Stage gain G | 1.999986 | 1.999989 | 1.999952 |
-| Slew rate SR, differential output | 6.249 V/us | 3.764 V/us | 10.64 V/us |
-| Settling time constant tau | 42.78 ns | 57.82 ns | 34.16 ns |
-| Thresholds | +/-191.54 mV | +/-180.88 mV | +/-190.49 mV |
-| Output common mode at the strobe | 1.0199 V | 0.9996 V | 1.0464 V |
-| Input-referred noise of each sample, estimate | 308.4 uV | 261.3 uV | 360.3 uV |
-| Code difference against the transistors | 0 LSB | 0 LSB | 0 LSB |
-| SNDR, 994.9 Hz at -0.1 dBFS | 59.72 dB | 60.28 dB | 59.16 dB |
-| DNL | 0.209 LSB | 0.209 LSB | 0.209 LSB |
+| Stage gain G, residue fit | 2.000823 | 2.000574 | 2.001007 |
+| Stage gain from the differential loop gain alone | 1.999991 | 1.999993 | 1.999940 |
+| Amplifier offset Vos, referred to the held value | +0.0038 mV | +0.0030 mV | -0.0152 mV |
+| Slew rate SR, differential output | 5.634 V/us | 2.663 V/us | 8.830 V/us |
+| Settling time constant tau | 56.67 ns | 74.75 ns | 44.15 ns |
+| Residue thresholds | +/-201.49 mV | +/-194.78 mV | +/-201.45 mV |
+| Output common mode at the strobe | 0.9027 V | 0.9193 V | 0.8861 V |
+| Input thresholds, at 0.9 V | +/-201.79 mV | +/-200.42 mV | +/-200.21 mV |
+| Input-referred noise of each sample, estimate | 163.4 uV | 139.6 uV | 193.6 uV |
+| Input-referred noise of one conversion, estimate | 188.6 uV | 161.2 uV | 223.5 uV |
+| Codes of the four inputs, transistors and model | 5, 387, 644, 1019 | 5, 387, 644, 1019 | 5, 387, 644, 1019 |
+| Largest first-residue difference against the transistors | 0.212 mV | 0.140 mV | 0.439 mV |
+| SNDR, 994.9 Hz at -0.1 dBFS | 61.10 dB | 61.28 dB | 60.80 dB |
+| DNL | 0.145 LSB | 0.155 LSB | 0.171 LSB |
 
 The DNL comes from 64 conversions for each code with the estimated noise,
 so its counting spread is about 0.1 LSB; the worst code differs from corner
-to corner (119 at tt, 239 at ff_hot), each with 50 hits against a mean of
-63.2.
+to corner: 662 at tt with 54 hits, 713 at ss_cold with 73 and 568 at ff_hot
+with 74, against a mean of 63.2.
 
-The planted compensation fault (Cc drawn at a fifth of its area, applied to
-a copy of commit b36faaa and rebuilt, `signoff sim signoff/cyclic_adc.toml
-model --corner tt` on both) moves the model at tt as follows: tau from 42.78
-to 17.68 ns, SR from 6.25 to 19.59 V/us, the noise estimate from 308.4 to
-460.9 uV, the thresholds from +/-191.54 to +/-194.27 mV at an output common
-mode of 0.9834 against 1.0199 V, SNDR from 59.72 to 58.12 dB and DNL from
-0.209 to 0.266 LSB, while the code difference against the transistors stays
-0 LSB. The same fault is caught by stability_cm.
+The planted compensation fault (Cc drawn at a fifth of its area) is caught
+by stability_cm in the fault run of the sign-off.
 
 ### 1.8 Logic and flow
 
@@ -291,7 +295,7 @@ with a 5% derate and the 300 kHz clock (flow/sequencer.sdc).
 At the slow corner the worst setup slack is the PD release into a
 flip-flop, which the constraints hold to 10 ns, and the next is a role
 flip-flop against its output delay (17.1 ns). The worst hold slack, 0.16 ns
-at the fast corner, is the synchroniser's second stage. The flow took 146 s
+at the fast corner, is the synchroniser's second stage. The flow took 107 s
 in the sign-off run.
 
 The synthesis step of the same flow gives the gate netlist that
