@@ -26,11 +26,9 @@ The figures come from ngspice simulations of the transistor-level circuit,
 with the amplifier as extracted from its layout and the other blocks as
 schematics with estimated wire loads, and from the real-number model where
 section 8 says so. Each figure gives its source and its run. Sign-off means
-``signoff run signoff/cyclic_adc.toml`` as ``.ci/run`` made it in a clean
-clone of commit 52ea45c. Every figure of that run other than the model
-bench's output common mode, thresholds and SNDR at ss_cold is the same as
-in the sign-off run of commit aa4306b, whose run folders feed the curves of
-section 7.
+``signoff run signoff/cyclic_adc.toml`` and ``signoff run
+signoff/amp.toml`` as ``.ci/run`` made them in a clean clone of commit
+e6a70af, whose run folders feed the curves of section 7.
 
 2 Pins
 ======
@@ -154,30 +152,30 @@ fixed-seed samples at each corner.
    * - Code error of eight held inputs after an endpoint fit, nominal devices
      - at most 3 LSB
      - 0.00 LSB
-     - 0 LSB
-     - 0 LSB
+     -
+     -
      - extracted amplifier
-     - sign-off at tt; ``convert --samples 0`` on commit 7025f83 at the others
+     - sign-off, which runs nominal devices at tt only
    * - Code error of eight held inputs after an endpoint fit, worst of four samples
      - at most 3 LSB
-     - 1.00 LSB
      - 0.83 LSB
+     - 1.00 LSB
      - 0.83 LSB
      - extracted amplifier
      - sign-off
    * - Supply power while converting
-     - at most 200 uW
-     - 133.6 uW
-     - 81.8 uW
-     - 226.6 uW
+     - at most 200 uW at tt
+     - 133.8 uW
+     - 76.4 to 93.2 uW
+     - 215.9 to 241.3 uW
      - extracted amplifier
-     - sign-off at tt; ``convert --samples 0`` on commit 7025f83 at the others
+     - sign-off: nominal devices at tt, the four samples at the others
    * - Supply current in power-down, clock running
      - at most 5 uA
-     - 0.0045 uA
-     - 0.0035 uA
-     - 0.366 uA
-     - schematic, logic as kit cells
+     - 0.0030 uA
+     - 0.0016 uA
+     - 0.115 uA
+     - schematic, logic as kit cells behind their header
      - sign-off
    * - Error of the first conversion after a PD release
      - at most 1 LSB
@@ -202,37 +200,37 @@ fixed-seed samples at each corner.
      - sign-off
    * - Settling to 0.8 mV after a 0.8 V residue
      - at most 1.2 us
-     - 0.318 us
-     - 0.424 us
-     - 0.247 us
+     - 0.458 us
+     - 0.634 us
+     - 0.341 us
      - extracted amplifier
      - sign-off
    * - Amplifier open-loop DC gain
      - at least 70 dB
-     - 108.9 dB
-     - 111.3 dB
-     - 98.7 dB
+     - 113.1 dB
+     - 114.8 dB
+     - 98.4 dB
      - extracted amplifier
      - sign-off
    * - Phase margin, differential loop
      - at least 60 deg
-     - 88.4 deg
-     - 88.0 deg
-     - 87.8 deg
+     - 78.9 deg
+     - 79.6 deg
+     - 77.3 deg
      - extracted amplifier
      - sign-off
    * - Phase margin, differential loop, with wire-load estimates
      - at least 60 deg
-     - 88.9 deg
-     - 88.5 deg
-     - 88.3 deg
+     - 79.4 deg
+     - 80.0 deg
+     - 77.9 deg
      - schematic
      - sign-off
    * - Phase margin, common-mode loop
      - at least 60 deg
-     - 73.8 deg
-     - 73.6 deg
-     - 73.4 deg
+     - 77.7 deg
+     - 77.4 deg
+     - 77.7 deg
      - extracted amplifier
      - sign-off
    * - Model codes against transistor codes, four held inputs
@@ -244,24 +242,25 @@ fixed-seed samples at each corner.
      - sign-off
    * - SNDR, 994.9 Hz sine at -0.1 dBFS
      - at least 58 dB (stretch)
-     - 59.72 dB
-     - 60.28 dB
-     - 59.16 dB
+     - 61.10 dB
+     - 61.28 dB
+     - 60.80 dB
      - model
      - sign-off
    * - DNL, code density
      - at most 0.5 LSB (stretch)
-     - 0.209 LSB
-     - 0.209 LSB
-     - 0.209 LSB
+     - 0.145 LSB
+     - 0.155 LSB
+     - 0.171 LSB
      - model
      - sign-off
 
 The eleven digits resolve the input to a quarter LSB with rounding, so every
 code edge lies an eighth of an LSB below that of an ideal quantiser. The
 offset of the mismatch samples is that of the amplifier, which the MDAC does
-not store, about twice its value at the input (-7.5 to +10.5 LSB over the
-four samples). The noise of a clocked circuit cannot be simulated in ngspice,
+not store, about twice its value at the input (-2.5 to +3.0 LSB of
+endpoint-fit offset over the four samples at the three corners, where an
+ideal converter reads -0.5 LSB). The noise of a clocked circuit cannot be simulated in ngspice,
 so the model's noise is an estimate from .noise and kT/C (section 8).
 
 5 Conversion timing
@@ -324,11 +323,16 @@ later digital calibration of the stage gain.
 
 PD high resets every register of the sequencer asynchronously, stops the
 phase generator at its input, opens the threshold ladder and clamps the
-bias, and the macro then draws 0.366 uA at ff_hot with the clock running
-(sign-off, logic as its synthesised kit cells). The Liberty of the same
-cells puts the leakage of its 225 cells at 3.1 uW, 1.6 uA at 1.95 V, at
-ff_100C_1v95 (``make leakage`` on commit aa4306b), far above the kit's SPICE models. Both are
-under the 5 uA limit.
+bias. The sequencer's kit cells run from a rail behind a pfet_01v8_hvt
+header that PD switches off, always-on kit gates hold every output at its
+reset level, and the sequencer's reset is held until the rail is back. The
+macro then draws 0.115 uA at ff_hot with the clock running (sign-off, logic
+as its synthesised kit cells). The Liberty of ff_100C_1v95 puts the leakage
+of the sequencer's 243 kit cells at 3.18 uW, of which the 32 always-on
+cells, which the header does not cut off, draw 0.25 uW, 0.13 uA at 1.95 V
+(OpenSTA with scripts/leakage.tcl, the Liberty step of ``make leakage``, on
+the gate netlist that the sign-off run's build synthesised). Both figures
+are under the 5 uA limit.
 
 A release of PD is synchronised to CLK by two registers, after which the
 sequencer counts four periods and starts the first conversion 16.7 to 20 us
@@ -383,16 +387,19 @@ the sign-off run.
 
 model/cyclic_adc_model.sv is a real-number SystemVerilog model of the macro
 for the chip's simulations. It runs the sequencer RTL itself and models each
-amplify half as V' = G (V - d Vref/2), reached by slewing at SR until the
-remaining step is SR tau and then exponentially with tau, from reset. Both
-comparator thresholds and an input-referred noise for each sample are
-parameters. Bench model takes every parameter from block runs at the same
-corner on the extracted amplifier: G from the loop gain at DC, SR and tau
-from the settle bench, the thresholds from a bisection at the output common
-mode of a transistor conversion, and the noise from the amplifier's .noise
-in phase A above 100 kHz over G with kT/C of 0.97 pF on each side, as an
-estimate. The parameters of the sign-off run are given in the following
-table.
+amplify half as V' = G (V - d Vref/2 + Vos), reached by slewing at SR until
+the remaining step is SR tau and then exponentially with tau, from reset.
+Both comparator thresholds on the residues, both thresholds of the first
+decision on the input pins, and an input-referred noise for each sample are
+parameters. Bench model takes every parameter from runs at the same corner
+on the extracted amplifier: G and the amplifier offset Vos from a
+least-squares fit to the ten residues of one conversion of the whole macro,
+SR and tau from the settle bench, the residue thresholds from a bisection
+at the output common mode of its transistor conversions and the input
+thresholds at the input pins' 0.9 V, and the noise from the amplifier's
+.noise in phase A above 100 kHz over G with kT/C of 0.97 pF on each side,
+as an estimate. The parameters of the sign-off run are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -401,72 +408,58 @@ table.
      - tt
      - ss_cold
      - ff_hot
-   * - Stage gain G
-     - 1.999986
-     - 1.999989
-     - 1.999952
+   * - Stage gain G, residue fit
+     - 2.000823
+     - 2.000574
+     - 2.001007
+   * - Stage gain from the differential loop gain alone
+     - 1.999991
+     - 1.999993
+     - 1.999940
+   * - Amplifier offset Vos, referred to the held value
+     - +0.0038 mV
+     - +0.0030 mV
+     - -0.0152 mV
    * - Slew rate SR (differential output)
-     - 6.249 V/us
-     - 3.764 V/us
-     - 10.64 V/us
+     - 5.634 V/us
+     - 2.663 V/us
+     - 8.830 V/us
    * - Settling time constant tau
-     - 42.78 ns
-     - 57.82 ns
-     - 34.16 ns
-   * - Thresholds
-     - +/-191.54 mV
-     - +/-180.88 mV
-     - +/-190.49 mV
+     - 56.67 ns
+     - 74.75 ns
+     - 44.15 ns
+   * - Residue thresholds
+     - +/-201.49 mV
+     - +/-194.78 mV
+     - +/-201.45 mV
    * - Output common mode at the strobe
-     - 1.0199 V
-     - 0.9996 V
-     - 1.0464 V
+     - 0.9027 V
+     - 0.9193 V
+     - 0.8861 V
+   * - Input thresholds, at 0.9 V
+     - +/-201.79 mV
+     - +/-200.42 mV
+     - +/-200.21 mV
    * - Input-referred noise of each sample, estimate
-     - 308.4 uV
-     - 261.3 uV
-     - 360.3 uV
+     - 163.4 uV
+     - 139.6 uV
+     - 193.6 uV
+   * - Input-referred noise of one conversion, estimate
+     - 188.6 uV
+     - 161.2 uV
+     - 223.5 uV
 
-The planted compensation fault (Cc drawn at a fifth of its area) moves the
-model's parameters at tt as the following table shows
-(``signoff sim signoff/cyclic_adc.toml model --corner tt`` on commit b36faaa,
-and in a copy of it with the fault applied and rebuilt).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Drawn
-     - Cc at a fifth
-   * - Settling time constant tau
-     - 42.78 ns
-     - 17.68 ns
-   * - Slew rate SR
-     - 6.25 V/us
-     - 19.59 V/us
-   * - Input-referred noise, estimate
-     - 308.4 uV
-     - 460.9 uV
-   * - Code difference against the transistors
-     - 0 LSB
-     - 0 LSB
-   * - Thresholds
-     - +/-191.54 mV
-     - +/-194.27 mV
-   * - Output common mode at the strobe
-     - 1.0199 V
-     - 0.9834 V
-   * - SNDR
-     - 59.72 dB
-     - 58.12 dB
-   * - DNL
-     - 0.209 LSB
-     - 0.266 LSB
+With these parameters and its noise turned off, the model converts the four
+held inputs of the bench (codes 5, 387, 644 and 1019 at every corner) to the
+same codes as the transistors, with first residues within 0.44 mV of theirs.
+The planted compensation fault (Cc drawn at a fifth of its area) is caught
+by stability_cm in the fault run of the sign-off.
 
 9 Layout
 ========
 
 The amplifier with its common-mode feedback is drawn in Magic by
-layout/amp.tcl and takes 20,881 um2. The input pair is a common centroid
+layout/amp.tcl and takes 33,284 um2. The input pair is a common centroid
 with dummies and a guard ring, the matched pairs are interdigitated, the two
 halves are mirrored about one axis, and each compensation capacitor is a MIM
 array. DRC finds no error and LVS matches (``signoff run signoff/amp.toml``).
