@@ -260,8 +260,9 @@ code edge lies an eighth of an LSB below that of an ideal quantiser. The
 offset of the mismatch samples is that of the amplifier, which the MDAC does
 not store, about twice its value at the input (-2.5 to +3.0 LSB of
 endpoint-fit offset over the four samples at the three corners, where an
-ideal converter reads -0.5 LSB). The noise of a clocked circuit cannot be simulated in ngspice,
-so the model's noise is an estimate from .noise and kT/C (section 8).
+ideal converter reads -0.5 LSB). The noise of a clocked circuit cannot be
+simulated in ngspice, so the model's noise is an estimate from .noise and
+kT/C (section 8).
 
 5 Conversion timing
 ===================

@@ -32,9 +32,9 @@ in the following table. A run that has not been made yet says so.
      - high
      - An error amplifier between the sense node and the split folding
        sinks supplies the missing inversion.
-     - Bench loop prints ``cm_negative`` and ``cm_pm_deg``. At tt the loop
-       is negative (``cm_negative = 1``) with 71.4 degrees
-       (``signoff sim signoff/cyclic_adc.toml loop --corner tt``, schematic).
+     - Bench loop prints ``cm_negative`` and ``cm_pm_deg``. The loop is
+       negative (``cm_negative = 1``) with 77.7, 77.4 and 77.7 degrees at
+       tt, ss_cold and ff_hot (sign-off run of commit e6a70af, extracted).
    * - 2
      - A plain pfet_01v8 input pair at ss_cold and 1.62 V needs 1.17 V of
        gate drive, which puts its source above the supply.
@@ -68,9 +68,9 @@ in the following table. A run that has not been made yet says so.
      - Budget at 125 C from the kit's SPICE models; the clock is gated by PD
        at the input of the phase generator, which also stops SCLK; a header
        for drivers if the margin falls under 1 uA.
-     - Bench pd on the whole macro: 0.096 uA at ff_hot, so no header is
-       needed. The logic is still simulated in d_cosim, so its leakage is
-       not in the figure yet (listed as pending).
+     - Bench pd on the whole macro, with the sequencer as kit cells behind
+       a header that PD switches off: 0.115 uA at ff_hot (sign-off run of
+       commit e6a70af).
    * - 6
      - A wake count of 6 periods starts the first conversion 23 to 27 us
        after release.
@@ -90,7 +90,8 @@ in the following table. A run that has not been made yet says so.
        1.27 us.
      - medium
      - GBW of at least 3.5 MHz at ss_cold and 70 degrees designed at tt.
-     - Bench settle at every corner; at ss_cold 0.40 us (schematic).
+     - Bench settle at every corner; at ss_cold 0.634 us (sign-off run of
+       commit e6a70af, extracted).
    * - 9
      - About 22 whole-conversion runs of up to 5 minutes exceed the CI time
        on 2 cores.
@@ -196,10 +197,10 @@ worked through and held. The findings are given in the following table.
 =========================
 
 The first cut met every binding row on the schematic. Its review found
-items 1 to 11 of the following table, and items 12 and 13 came up on the
-drawn amplifier. Each is given with its fix and the run that covers it;
-item 1's CPU target of 6 minutes at ss_cold is still missed and listed in
-signoff/pending.
+items 1 to 11 of the following table, items 12 and 13 came up on the drawn
+amplifier, and item 14 on the documents. Each is given with its fix and the
+run that covers it; item 1's CPU target of 6 minutes at ss_cold is still
+missed and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +233,8 @@ signoff/pending.
        and the comparator bench bisects both thresholds at six common modes
        from 0.85 to 1.15 V, which span it.
      - ``signoff run signoff/cyclic_adc.toml``, bench convert: the common
-       mode lies 35 to 200 mV over VCM across the corners and samples.
+       mode lies -22.4 to +46.7 mV about VCM across the corners and samples
+       (sign-off run of commit e6a70af).
        ``signoff sim signoff/cyclic_adc.toml comparator --corner C``: at
        1.15 V the thresholds are +/-181.0 mV at tt, +/-172.4 mV at ss_cold
        and +/-186.4 mV at ff_hot, inside the redundancy of +/-200 mV.
@@ -240,13 +242,14 @@ signoff/pending.
      - Every mismatch sample read its codes 2 to 3 LSB low, which looked
        systematic.
      - None needed. The amplifier's offset is random with zero mean, and it
-       reaches the converter's input about doubled (design notes, 4.5). With
-       the loaded latches and the drawn layout the same seeds read -5.5,
-       +1.5, +10 and -7.5 LSB at tt.
-     - ``signoff sim signoff/cyclic_adc.toml amp_offset --corner tt
-       --samples 40 --schematic``: mean -0.43 mV, standard error 0.49 mV,
-       spread 3.13 mV; without ``--schematic`` (extracted) -0.35 mV, 0.53 mV
-       and 3.36 mV. Bench kit_mismatch: the kit's draws have zero mean.
+       reaches the converter's input about doubled (design notes, 4.5). In
+       the sign-off run of commit e6a70af the same seeds read +0.5, -2.0,
+       +1.5 and +3.0 LSB at tt.
+     - On the amplifier as first drawn, ``signoff sim
+       signoff/cyclic_adc.toml amp_offset --corner tt --samples 40
+       --schematic``: mean -0.43 mV, standard error 0.49 mV, spread
+       3.13 mV; without ``--schematic`` (extracted) -0.35 mV, 0.53 mV and
+       3.36 mV. Bench kit_mismatch: the kit's draws have zero mean.
    * - 5
      - The schematics of ota, cmfb, amp and capset were typed out by Python
        and Tcl scripts.
@@ -272,10 +275,10 @@ signoff/pending.
        43 V/us at tt against 7.1 V/us of the real slew.
      - Each level is timed at its last crossing, and the slewing run grows
        from an even window of 15% of the step (design notes, 4.4).
-     - Tests 6.1 to 6.5 of the settling suite. The bench reads 7.66, 4.60 and
-       12.35 V/us on the schematic at tt, ss_cold and ff_hot, and 6.25, 3.76
-       and 10.64 V/us on the extracted amplifier (``signoff run
-       signoff/amp.toml``).
+     - Tests 6.1 to 6.5 of the settling suite. The bench reads 5.63, 2.66
+       and 8.83 V/us on the extracted amplifier at tt, ss_cold and ff_hot
+       (``signoff run signoff/amp.toml`` in the sign-off run of commit
+       e6a70af).
    * - 9
      - The common-mode loop bench built its own copy of ota and cmfb, so it
        would never see the layout.
@@ -311,9 +314,14 @@ signoff/pending.
        differential phase margin of 448 degrees, which the row passed.
      - The bench takes each margin at unity gain into -180 to 180 degrees
        (design notes, 4.7).
-     - ``signoff sim signoff/cyclic_adc.toml loop --corner C``: 88.4, 88.0
-       and 87.9 degrees at tt, ss_cold and ff_hot on the extracted
-       amplifier.
+     - Bench loop: 78.9, 79.6 and 77.3 degrees at tt, ss_cold and ff_hot
+       on the extracted amplifier (sign-off run of commit e6a70af).
+   * - 14
+     - The README and datasheet gave settling, power-down, model and
+       common-mode figures from before the amplifier's noise redesign and
+       the sequencer's header.
+     - Each restated from a run of the current design, or withdrawn.
+     - The sign-off run of commit e6a70af.
 
 5 Runs
 ======
@@ -329,8 +337,8 @@ listed in the following table with the command that made each.
      - Command
      - Result
    * - Common-mode loop sign and margin at tt (finding 1)
-     - ``signoff sim signoff/cyclic_adc.toml loop --corner tt``
-     - ``cm_negative = 1``, ``cm_pm_deg = 71.4``, CM loop gain 100.8 dB at DC
+     - ``signoff run signoff/cyclic_adc.toml``, bench loop, commit e6a70af
+     - ``cm_negative = 1``, ``cm_pm_deg = 77.7``, CM loop gain 104.7 dB at DC
    * - Drain-source margin over saturation at ss_cold (finding 2)
      - ``signoff sim signoff/cyclic_adc.toml gain --corner ss_cold --at vicm=0.45``
        and ``--at vicm=0.55``
@@ -348,10 +356,9 @@ listed in the following table with the command that made each.
        low the same with the opposite sign to within 0.02 mV; 7.75 ns
        decision at 1 mV, 5.02 ns before the latch nodes were loaded
    * - Power-down current at ff_hot (finding 5)
-     - ``signoff sim signoff/cyclic_adc.toml pd --corner ff_hot``
-     - 0.094 uA for the analog blocks, the phase generator and the kit
-       buffers of the sequencer outputs; the sequencer itself runs in
-       d_cosim, so its leakage is not included
+     - ``signoff run signoff/cyclic_adc.toml``, bench pd, commit e6a70af
+     - 0.115 uA for the analog blocks, the phase generator and the
+       sequencer as kit cells behind a header that PD switches off
    * - CPU time of one convert run at tt and ss_cold (findings 7 and 9)
      - ``signoff run signoff/cyclic_adc.toml`` on 8 cores, times of the run
        folders
