@@ -203,11 +203,11 @@ extracted amplifier of commit e6a70af, one run at each corner.
 Below the boundary the predictions read 9 to 17% long, and with the
 slew-then-small-signal model above it 1 to 14% long; the time constant
 Cc/(beta gm) that both use is 15 to 24% longer than that of the simulated
-tails. The article's single exponential reads 32 to 64% long. The predicted slew rate is 15% and 8%
-low at tt and ff_hot and 10% high at ss_cold. At tt and ff_hot the step of
-twice the boundary asks for a residue beyond the converter's 0.8 V range
-(0.93 and 1.31 V), which the amplifier still reaches. The bench judges no
-row and does not run in CI.
+tails. The article's single exponential reads 32 to 64% long. The
+predicted slew rate is 15% and 8% low at tt and ff_hot and 10% high at
+ss_cold. At tt and ff_hot the step of twice the boundary asks for a residue
+beyond the converter's 0.8 V range (0.93 and 1.31 V), which the amplifier
+still reaches. The bench judges no row and does not run in CI.
 
 ### 1.7 Real-number model
 
