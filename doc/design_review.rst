@@ -33,8 +33,9 @@ in the following table. A run that has not been made yet says so.
      - An error amplifier between the sense node and the split folding
        sinks supplies the missing inversion.
      - Bench loop prints ``cm_negative`` and ``cm_pm_deg``. The loop is
-       negative (``cm_negative = 1``) with 77.7, 77.4 and 77.7 degrees at
-       tt, ss_cold and ff_hot (sign-off run of commit e6a70af, extracted).
+       negative (``cm_negative = 1``) with 77.7, 77.4 and 77.7 degrees and
+       a DC loop gain of 104.7, 105.3 and 98.4 dB at tt, ss_cold and ff_hot
+       (sign-off run of commit e6a70af, extracted).
    * - 2
      - A plain pfet_01v8 input pair at ss_cold and 1.62 V needs 1.17 V of
        gate drive, which puts its source above the supply.
@@ -336,9 +337,6 @@ listed in the following table with the command that made each.
    * - Run
      - Command
      - Result
-   * - Common-mode loop sign and margin at tt (finding 1)
-     - ``signoff run signoff/cyclic_adc.toml``, bench loop, commit e6a70af
-     - ``cm_negative = 1``, ``cm_pm_deg = 77.7``, CM loop gain 104.7 dB at DC
    * - Drain-source margin over saturation at ss_cold (finding 2)
      - ``signoff sim signoff/cyclic_adc.toml gain --corner ss_cold --at vicm=0.45``
        and ``--at vicm=0.55``
@@ -355,10 +353,6 @@ listed in the following table with the command that made each.
        and +172.4 mV at 0.85, 0.95, 1.00, 1.05, 1.10 and 1.15 V common mode,
        low the same with the opposite sign to within 0.02 mV; 7.75 ns
        decision at 1 mV, 5.02 ns before the latch nodes were loaded
-   * - Power-down current at ff_hot (finding 5)
-     - ``signoff run signoff/cyclic_adc.toml``, bench pd, commit e6a70af
-     - 0.115 uA for the analog blocks, the phase generator and the
-       sequencer as kit cells behind a header that PD switches off
    * - CPU time of one convert run at tt and ss_cold (findings 7 and 9)
      - ``signoff run signoff/cyclic_adc.toml`` on 8 cores, times of the run
        folders

@@ -123,10 +123,9 @@ modes from 0.85 to 1.15 V (`signoff sim signoff/cyclic_adc.toml comparator
 | 1.15 V | +/-181.0 mV | +/-172.4 mV | +/-186.4 mV |
 
 The low threshold is the high one with the opposite sign to within 0.03 mV.
-At the output common mode of its own conversions the model bench bisects
-+/-201.49, +/-194.78 and +/-201.45 mV at tt, ss_cold and ff_hot, and at the
-input pins' 0.9 V +/-201.79, +/-200.42 and +/-200.21 mV. Every threshold
-stays inside the stage's redundancy, which corrects any threshold within
+The model bench also bisects both thresholds at the output common mode of
+its own conversions and at the input pins' 0.9 V (section 1.7). Every
+threshold stays inside the stage's redundancy, which corrects any threshold within
 +/-200 mV of its ideal 200 mV. The decision 1 mV from the threshold takes
 4.07, 7.75 and 2.29 ns at tt, ss_cold and ff_hot.
 
