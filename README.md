@@ -347,8 +347,7 @@ took 1,907 to 2,194 s.
 | model, all its ngspice runs | 351 s | 391 s | 365 s |
 
 That `.ci/run`, tests and both sign-offs, took 31.5 minutes and 224
-CPU-minutes on 8 cores, against a target of 30 minutes, which is listed as
-unmet in signoff/pending. The benches start in the order of the locked
+CPU-minutes on 8 cores, against a target of 30 minutes. The benches start in the order of the locked
 rows: eight of the twelve sample runs hold every core for the first 12 to
 15 minutes and the last four run until 25 to 27 minutes, the nominal convert
 run starts after the wake and start-up rows at 15.6 minutes and ends at
@@ -368,8 +367,14 @@ at 38.4. On a quiet machine the run of commit 653530b took 33.9 minutes
 and 254 CPU-minutes with the same figures: each convert run took 774 to
 1,048 s of CPU against 713 to 897 s in the run of commit 22029e2 on the
 same host, the model bench ended at 32.3 minutes into the sign-off and the
-nominal convert run, which now ends last, at 33.0. The 30-minute target
-stays listed as unmet.
+nominal convert run, which now ends last, at 33.0.
+
+On the same eight cores with nothing else running, `.ci/run` in a clean
+clone of commit e6a70af took 1,448 s (24.1 minutes), its convert runs 567
+to 688 s of analysis time each, and in one of commit 441bff5, which differs
+from it in documents only, 1,481 s (24.7 minutes), its convert runs 509 to
+757 s. The landing CI that brought commit e6a70af passed in 1,115 s on its
+own machine. The 30-minute target is met in each of these runs.
 
 ### 1.11 Review runs
 
